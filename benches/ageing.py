@@ -13,9 +13,9 @@ sys.path.insert(0, str(ROOT))
 from measure import NOMINAL_LSB, MeasureError  # noqa: E402
 from measure import ageing, table  # noqa: E402
 
-FIXTURE = "benches/fixture_dc.spice"
+FIXTURE = "benches/ageing_fixture.spice"
 VSD1_PLUS = "vdd"
-VSD1_MINUS = ""
+VSD1_MINUS = "xcore.xarray.xus15_0.n1"
 PREFIXES = ageing.PREFIXES
 STRESS_CODE = 128
 FULL_CODE = 255
@@ -91,7 +91,9 @@ def main(argv=None):
         raise MeasureError("the nodes of VSD1 are not set (VSD1_PLUS, VSD1_MINUS)")
 
     folder = Path(_setting("SIGNOFF_DIR")).resolve()
-    paths = [Path(_setting("SIGNOFF_HEADER")), Path(_setting("SIGNOFF_NETLIST")), fixture]
+    # the decoder's standard cells come from the kit, as signoff gives them to a deck
+    cells = Path(_setting("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    paths = [Path(_setting("SIGNOFF_HEADER")), Path(_setting("SIGNOFF_NETLIST")), cells, fixture]
     for path in paths:
         if not path.is_file():
             raise MeasureError(f"{path}: no such file")

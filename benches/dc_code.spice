@@ -1,5 +1,5 @@
 * code voltage to pin levels, half an LSB of offset keeps floor() off its steps
-vcode code 0 0
+vcode code 0 {code}
 bpin0 pin0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 bpin1 pin1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
 bpin2 pin2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))

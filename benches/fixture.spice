@@ -1,9 +1,6 @@
-* bench fixture: supply, reference model, decoder and core, next-stage load
+* bench fixture: reference model, decoder and core, code pins
 
-vdd vdd 0 {vdd}
-
-* reference model, 1 uA into a cascoded nmos mirror drawn out of iref
-iref vdd rin 1u
+* reference model, the 1 uA source (iref) is the deck's, into a cascoded nmos mirror drawn out of the iref pin
 xr2 rin rin ra 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xr1 ra ra 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xr4 iref rin rb 0 sg13_lv_nmos w=2u l=2u ng=1 m=1

@@ -1,0 +1,29 @@
+export PDK_ROOT ?= /opt/pdk
+
+include synth/decoder.mk
+include cells/cells.mk
+
+.PHONY: all build array run test signoff clean
+
+all: run
+
+build: decoder cells array
+
+array: spice/idac_array.spice
+
+spice/idac_array.spice: spice/gen_array.py
+	python3 spice/gen_array.py $@
+
+# the whole circuit at typical, from power-up through the code sequence
+run: build
+	signoff sim signoff/idac.toml function --corner typical
+
+test: build
+	python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+	python3 -m pytest -q tests
+
+signoff: build
+	signoff run signoff/idac.toml
+
+clean:
+	rm -rf build
