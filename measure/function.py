@@ -3,7 +3,7 @@
 import sys
 
 from . import NOMINAL_LSB, MeasureError
-from . import table
+from . import sequence, table
 
 
 def function(currents):
@@ -25,8 +25,12 @@ def function(currents):
 def main(argv=None):
     parser = table.Parser(prog="measure.function", description="error of each code against the endpoint line (code, current in A)")
     parser.add_argument("file", nargs="?", default="function.txt")
+    parser.add_argument("--schedule", metavar="TABLE",
+                        help="code windows (code, start s, end s), which make the file a record of time and current")
     args = parser.parse_args(argv)
     rows = table.read(args.file, 2)
+    if args.schedule:
+        rows = sequence.readings(rows, sequence.schedule(args.schedule))
     return function(table.codes(rows, args.file))
 
 

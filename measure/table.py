@@ -30,8 +30,9 @@ def _number(word):
         return None
 
 
-def read(name, columns):
-    """Rows of floats from a wrdata table. Only the first line may be a header of names."""
+def read(name, columns, comment=None):
+    """Rows of floats from a wrdata table. Only the first line may be a header of names.
+    Lines that start with comment, when given, are skipped."""
     path = locate(name)
     try:
         lines = path.read_text().splitlines()
@@ -42,7 +43,7 @@ def read(name, columns):
     seen_line = False
     for number, line in enumerate(lines, 1):
         words = line.split()
-        if not words:
+        if not words or comment and words[0].startswith(comment):
             continue
         values = [_number(word) for word in words]
         if not seen_line and all(value is None for value in values):
