@@ -1,0 +1,65 @@
+# wurzel-idac
+
+wurzel-idac is an 8-bit current-steering bias DAC for IHP SG13G2 on sg13_lv devices at 1.2 V. It sources 0 to 25.5 uA in steps of 100 nA into the NMOS diode of a neural amplifier's bias input, in a 128-channel implantable recording front end. Every current cell is a cascoded PMOS unit whose gate is shared with the input diode, so a threshold shift that ages the diode ages every unit alike and the ratio holds. The cascode gate comes from a MOS-only stack with no loop, fed by a bare copy of the diode's gate.
+
+```
+  iref ──► idac_mirror (10 units as a diode) ── vbp ──┬──────────────┐
+                                                      ▼              ▼
+                     idac_bias (bare copy, cascoded NMOS mirror,   idac_array (255 + 10 units, dummies)
+                                PMOS diode) ── vcas, vswh ──►        │ cell0..cell18
+  code[7:0] ► idac_decoder ► on[18:0] ► idac_switch x19 ─────────────┴──► iout
+                                                                     └──► vss (dump)
+```
+
+The register between decoder and switches is not built yet. The benches drive the decoder directly.
+
+## Results
+
+Every figure below comes from the schematic netlists (leaf cells netlisted from xschem with the kit's cparasitic wire loads, the decoder as the kit's standard-cell transistors), simulated in ngspice with `signoff sim signoff/idac.toml BENCH --corner CORNER` on nominal devices. No figure comes from an extracted layout or from a model, since neither exists yet.
+
+| Row | Limit | typical | slow | fast | Run |
+|---|---|---|---|---|---|
+| full_scale (uA) | 24.735 to 26.265 | 25.559 | 25.419 | 25.760 | linearity, nominal |
+| dnl (LSB, nominal) | 0.6 | 0.0021 | 0.0050 | 0.0024 | linearity, nominal |
+| inl (LSB, nominal) | 1.0 | 0.0012 | 0.0047 | 0.0021 | linearity, nominal |
+| compliance (LSB) | 0.5 | | 0.0052 | | compliance |
+| ageing_full_scale (LSB) | 0.5 | 0.027 | | | ageing |
+| ageing_mid_code (LSB) | 0.5 | 0.014 | | | ageing |
+| power (uW) | 80 | 33.7 | | | power |
+| settling (us, stretch) | 2.0 | 0.048 | | | settling |
+| function_typical (LSB) | 0.25 | 0.0003 | | | function |
+| function (LSB) | 0.5 | 0.0003 | 0.0003 | 0.0023 | function |
+| function_full_scale (uA) | 24.735 to 26.265 | 25.559 | 25.419 | 25.760 | function |
+
+DNL and INL under mismatch (10 samples at each corner) come from the sign-off run, whose table is in `build/signoff/idac/` after `signoff run`. VSD1 of a diode unit and an array unit at full scale is 0.233 and 0.234 V at typical and 0.221 V for both at slow and 0.238 and 0.240 V at fast (linearity bench). The ageing bench raises VSD1 of the array unit from 0.234 to 0.243 V.
+
+## Use
+
+Two commands do all the set-up on a fresh clone, given the tools of this machine and `PDK_ROOT` (default `/opt/pdk`):
+
+| Command | What it does |
+|---|---|
+| `make` | builds the decoder and leaf netlists and runs the whole circuit at typical (the function bench), printing its figures |
+| `make test` | builds, then runs the unit tests with pytest (installed from PyPI when missing) |
+| `make signoff` | the whole sign-off, `signoff run signoff/idac.toml` |
+
+`.ci/run` installs what CI needs, builds everything, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints the pending list.
+
+The project needs `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason.
+
+## Layout of the sources
+
+| Path | Contents |
+|---|---|
+| `cells/` | xschem leaf schematics (idac_unit, idac_switch, idac_mirror, idac_bias) and their symbols. They were first placed by `cells/draw.py`, then saved by xschem, and are edited in xschem since |
+| `spice/idac_array.spice` | the unit array, typed out by `spice/gen_array.py` |
+| `spice/idac_core.spice` | hand-written core: array, diode closure, bias and 19 steering cells |
+| `rtl/idac_decoder.sv` | decoder, synthesised by `synth/decoder.tcl` onto sg13g2_stdcell and written as SPICE by `synth/write_spice.py` |
+| `benches/` | ngspice decks, the bench fixture, the ageing command bench, and the code-sequence generator `benches/gen_codes.py` with its outputs |
+| `measure/` | DNL, INL, compliance, settling, function and ageing-shift measures, with tests in `tests/` |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design review table and notes on design failures |
+
+## Ageing law
+
+The ageing bench takes the operating point at code 128 at typical and shifts each MOS device of the decoder and core through its delvto. PMOS: 15 mV × (|VGS| / 0.6 V)^3. NMOS: 15 mV × (VDS / 0.6 V)^3 while it conducts (|ID| of 1 nA or more). Codes 255 and 128 are measured before and after in the same ngspice process. Every error stated here is untrimmed.
