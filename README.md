@@ -13,6 +13,20 @@ wurzel-idac is an 8-bit current-steering bias DAC for IHP SG13G2 on sg13_lv devi
 
 The register between decoder and switches is not built yet. The benches drive the decoder directly.
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V, one supply for analog and logic |
+| vss | ground | |
+| iref | input | 1 uA drawn out of the pin by the chip's reference, pin at about vdd − 0.55 V |
+| code[7:0] | input | binary code, vdd logic levels; stable from 5 ns before to 5 ns after the rising clk edge that loads it (setup 5 ns, hold 5 ns) |
+| clk | input | write strobe of the code register, rising edge active, toggled only to load a code, 50 MHz at most |
+| rst_n | input | asynchronous reset, active low, steers every cell to the dump |
+| iout | output | code × 100 nA sourced into 0.2 to 0.6 V |
+
+clk and rst_n belong to the register, which is not built yet. When it is, its flow script must set the code setup and hold above as maximum and minimum input delays against a 20 ns clk (15 ns and 5 ns), set on[18:0] as output delays, and fail the slack rows when static timing reports no constrained path; the code register otherwise has no flip-flop-to-flip-flop path, and setup and hold slack would be met with nothing checked.
+
 ## Results
 
 Every figure below comes from the schematic netlists (leaf cells netlisted from xschem with the kit's cparasitic wire loads, the decoder as the kit's standard-cell transistors), simulated in ngspice with `signoff sim signoff/idac.toml BENCH --corner CORNER` on nominal devices. No figure comes from an extracted layout or from a model, since neither exists yet.
