@@ -175,7 +175,7 @@ def switch():
 
 def mirror():
     s = Sheet()
-    ports(s, [("iopin", "cell"), ("iopin", "vbp"), ("ipin", "vswh"), ("iopin", "vdd"),
+    ports(s, [("iopin", "cell"), ("iopin", "vbp"), ("iopin", "vdd"),
               ("iopin", "vss")], x=-280, y=-120)
     s.mos("p", "xmsr", 0, 0, "2u", "0.13u")
     s.mos("p", "xmsd", 280, 0, "2u", "0.13u", flip=1)
@@ -184,11 +184,11 @@ def mirror():
     s.stub(("xmsr", "B"), "vdd", "right")
     s.stub(("xmsd", "B"), "vdd", "left")
     s.stub(("xmsr", "G"), "vss", "left")
-    s.stub(("xmsd", "G"), "vswh", "right")
+    s.stub(("xmsd", "G"), "vdd", "right")
     s.stub(("xmsr", "D"), "vbp", "right", 40, vertical="down")
     s.stub(("xmsd", "D"), "vss", "right", 40, vertical="down")
     s.text(-120, 110, "always-on output switch\nreplica closes the diode")
-    s.text(200, 110, "off replica of\nthe dump switch")
+    s.text(200, 110, "off replica of the dump switch,\ngate on vdd: its source sits\nat the diode level, where a\ngate on vswh leaks")
     return s
 
 
@@ -313,8 +313,8 @@ SYMBOLS = {
     "idac_switch": (["on", "cell", "iout", "vswh", "vdd", "vss"],
                     [("on", "in"), ("vswh", "in"), ("cell", "inout")],
                     [("iout", "out"), ("vdd", "inout"), ("vss", "inout")]),
-    "idac_mirror": (["cell", "vbp", "vswh", "vdd", "vss"],
-                    [("cell", "inout"), ("vswh", "in")],
+    "idac_mirror": (["cell", "vbp", "vdd", "vss"],
+                    [("cell", "inout")],
                     [("vbp", "inout"), ("vdd", "inout"), ("vss", "inout")]),
     "idac_bias": (["vbp", "vcas", "vswh", "vdd", "vss"],
                   [("vbp", "in")],

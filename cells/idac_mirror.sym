@@ -12,17 +12,14 @@ L 4 80 -60 80 60 {}
 L 4 -80 60 80 60 {}
 L 4 -80 -60 -80 60 {}
 L 4 -100 -40 -80 -40 {}
-L 4 -100 0 -80 0 {}
 L 4 80 -40 100 -40 {}
 L 4 80 0 100 0 {}
 L 4 80 40 100 40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=cell dir=inout}
 B 5 97.5 -42.5 102.5 -37.5 {name=vbp dir=inout}
-B 5 -102.5 -2.5 -97.5 2.5 {name=vswh dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
 B 5 97.5 37.5 102.5 42.5 {name=vss dir=inout}
 T {cell} -75 -46 0 0 0.2 0.2 {}
-T {vswh} -75 -6 0 0 0.2 0.2 {}
 T {vbp} 75 -46 0 1 0.2 0.2 {}
 T {vdd} 75 -6 0 1 0.2 0.2 {}
 T {vss} 75 34 0 1 0.2 0.2 {}

@@ -7,7 +7,7 @@ xarray vdd vss iref vcas cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 c
 + cell15 cell16 cell17 cell18 cellm idac_array
 
 * diode closure and bias
-xmirror cellm iref vswh vdd vss idac_mirror
+xmirror cellm iref vdd vss idac_mirror
 xbias iref vcas vswh vdd vss idac_bias
 
 * binary bits

@@ -26,9 +26,9 @@ CELLS = {
         "xcg gout vss cparasitic c=1f",
         "xcd gdump vss cparasitic c=1f",
     ]),
-    "idac_mirror": ("cell vbp vswh vdd vss", [
+    "idac_mirror": ("cell vbp vdd vss", [
         "xmsr vbp vss cell vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-        "xmsd vss vswh cell vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xmsd vss vdd cell vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
     ]),
     "idac_bias": ("vbp vcas vswh vdd vss", [
         "xmb1 nb vbp vdd vdd sg13_lv_pmos w=0.6u l=5u ng=1 m=1",
