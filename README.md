@@ -29,23 +29,26 @@ clk and rst_n belong to the register, which is not built yet. When it is, its fl
 
 ## Results
 
-Every figure below comes from the schematic netlists (leaf cells netlisted from xschem with the kit's cparasitic wire loads, the decoder as the kit's standard-cell transistors), simulated in ngspice with `signoff sim signoff/idac.toml BENCH --corner CORNER` on nominal devices. No figure comes from an extracted layout or from a model, since neither exists yet.
+Every figure below comes from the schematic netlists (leaf cells netlisted from xschem with the kit's cparasitic wire loads, the decoder as the kit's standard-cell transistors), simulated in ngspice by the whole sign-off run `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (2531 s on this machine's 8 cores), after the mirror fix in `doc/settling_fast_overshoot.rst`. No figure comes from an extracted layout or from a model, since neither exists yet. Nominal devices unless the row says mismatch.
 
-| Row | Limit | typical | slow | fast | Run |
+| Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| full_scale (uA) | 24.735 to 26.265 | 25.559 | 25.419 | 25.760 | linearity, nominal |
-| dnl (LSB, nominal) | 0.6 | 0.0021 | 0.0050 | 0.0024 | linearity, nominal |
-| inl (LSB, nominal) | 1.0 | 0.0012 | 0.0047 | 0.0021 | linearity, nominal |
-| compliance (LSB) | 0.5 | | 0.0052 | | compliance |
+| full_scale (uA) | 24.735 to 26.265 | 25.559 | 25.419 | 25.674 | linearity, nominal |
+| dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.378 | 0.407 | 0.354 | linearity |
+| inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.487 | 0.524 | 0.458 | linearity |
+| inl_stretch (LSB, stretch goal) | 0.5 | 0.487 | **0.524, missed** | 0.458 | linearity |
+| compliance (LSB) | 0.5 | | 0.0049 | | compliance |
 | ageing_full_scale (LSB) | 0.5 | 0.027 | | | ageing |
-| ageing_mid_code (LSB) | 0.5 | 0.014 | | | ageing |
+| ageing_mid_code (LSB) | 0.5 | 0.013 | | | ageing |
 | power (uW) | 80 | 33.7 | | | power |
-| settling (us, stretch) | 2.0 | 0.048 | | | settling |
-| function_typical (LSB) | 0.25 | 0.0003 | | | function |
-| function (LSB) | 0.5 | 0.0003 | 0.0003 | 0.0023 | function |
-| function_full_scale (uA) | 24.735 to 26.265 | 25.559 | 25.419 | 25.760 | function |
+| settling (us, stretch goal) | 2.0 | 0.048 | 0.053 | 0.048 | settling |
+| function_typical (LSB) | 0.25 | 0.0004 | | | function |
+| function (LSB) | 0.5 | 0.0004 | 0.0003 | 0.0008 | function |
+| function_full_scale (uA) | 24.735 to 26.265 | 25.559 | 25.419 | 25.674 | function |
 
-DNL and INL under mismatch (10 samples at each corner) come from the sign-off run, whose table is in `build/signoff/idac/` after `signoff run`. VSD1 of a diode unit and an array unit at full scale is 0.233 and 0.234 V at typical and 0.221 V for both at slow and 0.238 and 0.240 V at fast (linearity bench). The ageing bench raises VSD1 of the array unit from 0.234 to 0.243 V.
+The worst DNL and INL under mismatch fall on sample 6 at every corner; the INL stretch goal is missed at slow only, and stands in `signoff/pending`. With nominal devices the same bench gives DNL of 0.0016, 0.0014 and 0.0019 LSB and INL of 0.0013, 0.0011 and 0.0019 LSB at typical, slow and fast. Full scale is untrimmed: over the 30 mismatch samples of the same run it spans 23.81 to 26.75 uA, wider than the nominal row, which the specification judges on nominal devices. VSD1 of a diode unit and an array unit at full scale is 0.233 and 0.234 V at typical, 0.221 V for both at slow, and 0.238 and 0.239 V at fast (linearity bench, nominal). The ageing bench raises VSD1 of the array unit from 0.234 to 0.243 V.
+
+The slowest benches of the sign-off run are the linearity DC sweeps: 33 of them (a nominal one and 10 mismatch samples at each corner), each several minutes on one thread. The planted faults took 74 s.
 
 ## Use
 
