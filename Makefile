@@ -1,11 +1,12 @@
 export PDK_ROOT ?= /opt/pdk
 
+# the main job comes first, before the included rules
+all: run
+
 include synth/decoder.mk
 include cells/cells.mk
 
 .PHONY: all build array run test signoff clean
-
-all: run
 
 build: decoder cells array
 
