@@ -138,6 +138,21 @@ def inverter(s, top, bottom, x, y, wp, lp, wn, ln, high, inp, out):
     return (x + 100, y + 70)
 
 
+def pair(s, on, dump, x, y, on_gate, dump_gate, on_drain):
+    """The steering pair, sources on cell: on to on_drain, dump to vss. The
+    mirror places the same pair as the replica that closes the diode."""
+    s.mos("p", on, x, y, "2u", "0.13u")
+    s.mos("p", dump, x + 280, y, "2u", "0.13u", flip=1)
+    s.wire((on, "S"), (x + 20, y - 60), (x + 260, y - 60), (dump, "S"))
+    s.stub((x + 140, y - 60), "cell", "right", 40, vertical="up")
+    s.stub((on, "B"), "vdd", "right")
+    s.stub((dump, "B"), "vdd", "left")
+    s.stub((on, "G"), on_gate, "left")
+    s.stub((dump, "G"), dump_gate, "right")
+    s.stub((on, "D"), on_drain, "right", 40, vertical="down")
+    s.stub((dump, "D"), "vss", "right", 40, vertical="down")
+
+
 def switch():
     s = Sheet()
     ports(s, [("ipin", "on"), ("iopin", "cell"), ("opin", "iout"), ("ipin", "vswh"),
@@ -159,16 +174,7 @@ def switch():
     s.label((end[0] + 80, end[1]), "gdump", "right")
     s.text(360, -150, "low-swing drivers\nstrong pull-down, weak long pull-up\noff switch turns off late")
 
-    s.mos("p", "xmso", 1380, 70, "2u", "0.13u")
-    s.mos("p", "xmsd", 1660, 70, "2u", "0.13u", flip=1)
-    s.wire(("xmso", "S"), (1400, 10), (1640, 10), ("xmsd", "S"))
-    s.stub((1520, 10), "cell", "right", 40, vertical="up")
-    s.stub(("xmso", "B"), "vdd", "right")
-    s.stub(("xmsd", "B"), "vdd", "left")
-    s.stub(("xmso", "G"), "gout", "left")
-    s.stub(("xmsd", "G"), "gdump", "right")
-    s.stub(("xmso", "D"), "iout", "right", 40, vertical="down")
-    s.stub(("xmsd", "D"), "vss", "right", 40, vertical="down")
+    pair(s, "xmso", "xmsd", 1380, 70, "gout", "gdump", "iout")
     s.text(1420, 200, "steering pair\n13 mV at 1.6 uA\none size for every weight")
     return s
 
@@ -177,16 +183,7 @@ def mirror():
     s = Sheet()
     ports(s, [("iopin", "cell"), ("iopin", "vbp"), ("iopin", "vdd"),
               ("iopin", "vss")], x=-280, y=-120)
-    s.mos("p", "xmsr", 0, 0, "2u", "0.13u")
-    s.mos("p", "xmsd", 280, 0, "2u", "0.13u", flip=1)
-    s.wire(("xmsr", "S"), (20, -60), (260, -60), ("xmsd", "S"))
-    s.stub((140, -60), "cell", "right", 40, vertical="up")
-    s.stub(("xmsr", "B"), "vdd", "right")
-    s.stub(("xmsd", "B"), "vdd", "left")
-    s.stub(("xmsr", "G"), "vss", "left")
-    s.stub(("xmsd", "G"), "vdd", "right")
-    s.stub(("xmsr", "D"), "vbp", "right", 40, vertical="down")
-    s.stub(("xmsd", "D"), "vss", "right", 40, vertical="down")
+    pair(s, "xmsr", "xmsd", 0, 0, "vss", "vdd", "vbp")
     s.text(-120, 110, "always-on output switch\nreplica closes the diode")
     s.text(200, 110, "off replica of the dump switch,\ngate on vdd: its source sits\nat the diode level, where a\ngate on vswh leaks")
     return s
