@@ -5,10 +5,13 @@ all: run
 
 include synth/decoder.mk
 include cells/cells.mk
+include layout/layout.mk
+include layout/rules.mk
+include crossings/crossings.mk
 
 .PHONY: all build array run test signoff clean
 
-build: decoder cells array
+build: decoder cells array layout
 
 array: spice/idac_array.spice
 

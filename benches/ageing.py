@@ -15,7 +15,7 @@ from measure import ageing, table  # noqa: E402
 
 FIXTURE = "benches/ageing_fixture.spice"
 VSD1_PLUS = "vdd"
-VSD1_MINUS = "xcore.xarray.xus15_0.n1"
+VSD1_MINUS = "xcore.xarray.n1_array"
 PREFIXES = ageing.PREFIXES
 STRESS_CODE = 128
 FULL_CODE = 255

@@ -1,6 +1,5 @@
 * ageing: the dc fixture at a code set by alter vcode
 .param code = 128
-.include ../spice/idac_array.spice
 .include ../spice/idac_core.spice
 .include ../build/decoder/idac_decoder.spice
 .include fixture.spice

@@ -1,5 +1,4 @@
 * compliance: full-scale code, the output forced from 0.2 to 0.6 V in place of the load
-.include "$ROOT/spice/idac_array.spice"
 .include "$ROOT/spice/idac_core.spice"
 .include "$ROOT/build/decoder/idac_decoder.spice"
 .include "$ROOT/benches/fixture.spice"

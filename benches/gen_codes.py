@@ -15,6 +15,15 @@ FUNCTION_START = 30e-6
 FUNCTION_HOLD = 6e-6
 FUNCTION_CODES = [0, 1, 2, 4, 8, *range(16, 256, 16), 255]
 
+# linearity: all 256 codes in turn as a slow staircase, each read at its window's end, which is the next
+# edge's breakpoint. a dc sweep needs gmin stepping at nearly every code step, which made it five times slower.
+# each step kicks vbp and vcas through the drawn cell lines' coupling, and the diode restores vbp with a time
+# constant near 1 us. a 20 us hold reads every code within 0.004 LSB of a 60 to 80 us hold at typical and slow
+LINEARITY_EDGE = 10e-9
+LINEARITY_FIRST = 2e-6
+LINEARITY_HOLD = 20e-6
+
+
 # the steps at 20 and 30 us are the settling bench's --step options
 SETTLING = [(0, 0.0, 20e-6), (255, 20e-6, 30e-6), (0, 30e-6, 40e-6)]
 POWER = [(255, 0.0, 20e-6)]
@@ -25,13 +34,21 @@ def function_schedule():
             for index, code in enumerate(FUNCTION_CODES)]
 
 
-def corners(schedule, pin):
+def linearity_schedule():
+    windows = [(0, 0.0, LINEARITY_FIRST)]
+    for code in range(1, 256):
+        start = windows[-1][2]
+        windows.append((code, start, start + LINEARITY_HOLD))
+    return windows
+
+
+def corners(schedule, pin, edge=EDGE):
     """(time, level) corners of one pin's PWL, level 0 or 1. The first code holds from t = 0."""
     points = [(0.0, schedule[0][0] >> pin & 1)]
     for code, start, _ in schedule[1:]:
         level = code >> pin & 1
         if level != points[-1][1]:
-            points += [(start, points[-1][1]), (start + EDGE, level)]
+            points += [(start, points[-1][1]), (start + edge, level)]
     return points
 
 
@@ -39,10 +56,10 @@ def microseconds(time):
     return f"{time * 1e6:.9g}u" if time else "0"
 
 
-def sources(schedule, per_line=4):
+def sources(schedule, per_line=4, edge=EDGE):
     lines = [f"* {MARK}"]
     for pin in range(PINS):
-        pairs = [f"{microseconds(time)} {'{vdd}' if level else '0'}" for time, level in corners(schedule, pin)]
+        pairs = [f"{microseconds(time)} {'{vdd}' if level else '0'}" for time, level in corners(schedule, pin, edge)]
         rows = [" ".join(pairs[first:first + per_line]) for first in range(0, len(pairs), per_line)]
         lines.append(f"vpin{pin} pin{pin} 0 pwl({rows[0]}")
         lines += [f"+ {row}" for row in rows[1:]]
@@ -58,7 +75,10 @@ def schedule_table(schedule):
 
 def outputs():
     function = function_schedule()
+    linearity = linearity_schedule()
     return {
+        "linearity_codes.spice": sources(linearity, edge=LINEARITY_EDGE),
+        "linearity_schedule.txt": schedule_table(linearity),
         "function_codes.spice": sources(function),
         "function_schedule.txt": schedule_table(function),
         "settling_codes.spice": sources(SETTLING),

@@ -1,27 +1,34 @@
-* linearity: decoder and core, one dc sweep of the code
-.include "$ROOT/spice/idac_array.spice"
+* linearity: decoder and core, every code in turn as a slow staircase
 .include "$ROOT/spice/idac_core.spice"
 .include "$ROOT/build/decoder/idac_decoder.spice"
 .include "$ROOT/benches/fixture.spice"
 .include "$ROOT/benches/load.spice"
 .include "$ROOT/benches/supply_dc.spice"
-.include "$ROOT/benches/dc_code.spice"
+.include "$ROOT/benches/linearity_codes.spice"
 
-* newton alone fails at most code steps, so it gives up early and gmin stepping takes over
-.options klu noopiter itl2=10
-.param code = 0
+* a dc sweep of the code needs gmin stepping from scratch at nearly every step, since the linearised switch
+* pair leaves a cell node no way out. in transient the node capacitances carry each step, and each code is
+* read at its window's end, so the truncation error may be loose there
+.options method=gear trtol=40 klu
 
 .control
-save i(vmeas) v(vdd) v(xcore.xarray.xum_0.n1) v(xcore.cellm) v(xcore.xarray.xus15_0.n1) v(xcore.cell18)
-dc vcode 0 255 1
+save i(vmeas) i(vref) v(xcore.vswh) v(vdd) v(xcore.xarray.n1_mirror) v(xcore.cellm) v(xcore.xarray.n1_array) v(xcore.cell18)
+
+* 256 windows to 5102 us, steps of 10 us at most, about 5,400 time points
+tran 10n 5102u 0 10u
 wrdata transfer.txt i(vmeas)
 
-* source-drain voltages of a diode unit and an array unit at full scale
+* gain of the dac alone, iout over the pin current at full scale, ideally 25.5
 let last = length(v(vdd)) - 1
-let vsd1_mirror_v = v(vdd)[last] - v(xcore.xarray.xum_0.n1)[last]
-let vsd2_mirror_v = v(xcore.xarray.xum_0.n1)[last] - v(xcore.cellm)[last]
-let vsd1_array_v = v(vdd)[last] - v(xcore.xarray.xus15_0.n1)[last]
-let vsd2_array_v = v(xcore.xarray.xus15_0.n1)[last] - v(xcore.cell18)[last]
+let full_scale_over_iref = i(vmeas)[last] / i(vref)[last]
+let gain_error_pct = 100 * (full_scale_over_iref / 25.5 - 1)
+print full_scale_over_iref gain_error_pct
+
+* source-drain voltages of a diode unit and an array unit at full scale
+let vsd1_mirror_v = v(vdd)[last] - v(xcore.xarray.n1_mirror)[last]
+let vsd2_mirror_v = v(xcore.xarray.n1_mirror)[last] - v(xcore.cellm)[last]
+let vsd1_array_v = v(vdd)[last] - v(xcore.xarray.n1_array)[last]
+let vsd2_array_v = v(xcore.xarray.n1_array)[last] - v(xcore.cell18)[last]
 print vsd1_mirror_v vsd2_mirror_v vsd1_array_v vsd2_array_v
 .endc
 .end

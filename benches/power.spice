@@ -1,5 +1,4 @@
 * power: supply power at code 255 with the reference current
-.include "$ROOT/spice/idac_array.spice"
 .include "$ROOT/spice/idac_core.spice"
 .include "$ROOT/build/decoder/idac_decoder.spice"
 .include "$ROOT/benches/fixture.spice"

@@ -1,5 +1,4 @@
 * settling: full-scale code step up at 20 us and down at 30 us
-.include "$ROOT/spice/idac_array.spice"
 .include "$ROOT/spice/idac_core.spice"
 .include "$ROOT/build/decoder/idac_decoder.spice"
 .include "$ROOT/benches/fixture.spice"

@@ -89,16 +89,16 @@ C {opin.sym} -580 -140 0 0 {name=p3 lab=vswh}
 C {iopin.sym} -580 -110 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -580 -80 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 0 0 0 {name=xmb2
-l=5u
-w=0.6u
+l=7u
+w=0.84u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=xmb1
-l=5u
-w=0.6u
+l=7u
+w=0.84u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -177,8 +177,8 @@ C {lab_pin.sym} 480 220 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 480 360 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 420 420 0 1 {name=l22 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=xmb3
-l=5u
-w=0.6u
+l=7u
+w=0.84u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {long source for matching
-sigma(i)/i near 1.5 %} 160 -40 0 0 0.3 0.3 {}
+w/l kept at 0.12 from the first cut
+twice its area for inl margin} 160 -40 0 0 0.3 0.3 {}
 T {cascode in weak inversion
 low vdsat, l = 2u for gain} 160 120 0 0 0.3 0.3 {}
 N 20 -60 20 -30 {}
@@ -22,8 +23,8 @@ C {ipin.sym} -260 -30 0 0 {name=p2 lab=vbp}
 C {ipin.sym} -260 0 0 0 {name=p3 lab=vcas}
 C {opin.sym} -240 30 0 0 {name=p4 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=xm1
-l=5u
-w=0.6u
+l=7u
+w=0.84u
 ng=1
 m=1
 model=sg13_lv_pmos

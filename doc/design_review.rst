@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it at the worst corner. Each finding is listed with its failing case, its severity, the fix taken and the run or test that covers it. A second review of the first circuit added the last row.
+The plan was reviewed before design by working concrete cases through it at the worst corner. Each finding is listed with its failing case, its severity, the fix taken and the run or test that covers it. Two later reviews, one of the first circuit and one of the plan for the drawn array and the logic, added the rows of the sections below.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +14,7 @@ The plan was reviewed before design by working concrete cases through it at the 
    * - The copy of vbp was a full cascoded unit whose cascode sat on vcas, which needed the copy's current. With vdd ramping and no current, the DAC delivered nothing for 0.1 to 1 s at the slow corner.
      - serious
      - The copy in ``idac_bias`` is a bare source device on vbp, with no vcas-gated device in its path.
-     - ``function`` bench, power-up with iref 10 us after vdd, at every corner (function_full_scale). The slow-ramp runs at slow-cold and fast-hot outside CI have not been run yet.
+     - ``function`` bench, power-up with iref 10 us after vdd, at every corner (function_full_scale). ``make crossings`` runs a 1 ms supply ramp with the reference starting late, at the locked corners and the crossings (see the crossings record).
    * - The function figure was taken against the run's own endpoint line, which is near zero for a DAC that never starts.
      - serious
      - The function bench also prints the full-scale current after power-up (row function_full_scale), and a measure that finds no current prints no value.
@@ -66,8 +66,80 @@ The plan was reviewed before design by working concrete cases through it at the 
    * - The analog configuration cannot include the locked limits of kind models.
      - minor
      - The drawn array gets a configuration of its own, and the locked linearity rows reach its extraction through the layout key.
-     - Not built yet (pending list, drawn_array and extraction).
+     - ``signoff/idac_array.toml`` (kind analog: DRC, LVS, extraction and its segment row), and the array's layout key in ``signoff/idac.toml``.
    * - The slack rows of the logic flow could pass with no constrained path, for example when the flow script sets no input or output delay on the code and on ports.
      - serious
      - Not built yet. The port table must state the code setup and hold times, the flow script must set them as input delays and on[18:0] as output delays, and the flow rows must fail when no path is constrained.
      - Pending rows flow_setup_slack and flow_hold_slack carry the rule until the register and the flow are built.
+
+First circuit
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI took 2531 s on 8 cores, nearly all of it 33 linearity DC sweeps in which Newton failed at most code steps and gmin stepping restarted from zero.
+     - serious
+     - The cause was found (the linearised switch pair leaves a cell node no way out), and the linearity bench now steps the 256 codes in transient and reads each at its window's end. It was compared with the DC sweep first.
+     - The linearity staircase note; the CI time recorded for each landing.
+   * - The cascode-gate fault moved compliance by 0.39 LSB against the 0.5 LSB bar.
+     - moderate
+     - It stays a listed miss. A second slip, the mirror's always-on replica switch gated by vdd, is planted in ``idac_mirror`` and caught by the compliance row.
+     - ``[[fault]]`` entries ``cascode_gate_vss`` (listed) and ``mirror_replica_gate_vdd``.
+   * - A schematic writer stood beside schematics that are edited in xschem.
+     - minor
+     - Removed. The ``.sch`` files are the sources.
+     - ``tests/test_cells.py`` netlists every leaf from its schematic.
+   * - Full scale under mismatch included the bench reference's own mirror.
+     - minor
+     - The linearity bench also prints iout over the iref pin's current at full scale and the gain error from it.
+     - ``linearity`` bench (full_scale_over_iref, gain_error_pct).
+   * - A failure note said the array's off dump switches have their gate on vdd.
+     - minor
+     - Corrected. Their driver pulls up to vswh; the note gives the off switch's VSG through the vswh sag at the slow corner with the output at 0.6 V.
+     - Hand run of the settling deck recorded in the overshoot note.
+   * - The start-up and corner crossings had not been run.
+     - moderate
+     - ``make crossings`` runs the shortest benches and a 1 ms power-up at the crossings of supply, temperature and passives.
+     - The crossings record.
+   * - The unit matched worse than estimated, so the worst INL was 0.524 LSB at slow against the 0.5 LSB stretch row.
+     - moderate
+     - The unit source is twice the area at the same W/L (0.84 by 7 um), and the bias copies with it.
+     - ``linearity`` bench, 10 mismatch samples at every corner, on the extracted array; the unit sizing note.
+
+Drawn array and logic plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Once the array has its layout key, a patch of the array netlist or the unit schematic no longer reaches the simulation, and the ageing bench included the schematic array itself.
+     - serious
+     - The segment fault is planted in the array map, which both the layout script and the netlist generator read. No deck includes the array; every bench takes the extraction from signoff. The ageing bench lists the array in ``cell`` and reads VSD1 at nets labelled in the drawn array.
+     - ``[[fault]] segment_15_units`` (build ``make array layout``), run after the layout key was set; ``ageing`` bench.
+   * - With no timing on rst_n, a write just after reset release can leave a wrong code until the next write.
+     - serious
+     - Belongs to the register, which is not built yet. The port table and the flow must give rst_n's release timing.
+     - Pending rows of the register and the flow.
+   * - A code staircase at the function bench's rate of points saves only a fifth of the sweep's time.
+     - moderate
+     - The staircase reads each code at one breakpoint, with loose truncation error and steps of up to 10 us between edges, so it takes about 21 time points a code.
+     - The linearity staircase note (run times alone and side by side).
+   * - The kit's LU.b check passes a long N+ area with one tie at its end.
+     - moderate
+     - ``layout/lub_check.py`` measures the distance from every part of N+ active outside NWell to the nearest substrate tie, with tests on planted layouts. It runs in CI under a 'tool:' row. The kit's wide-metal spacing rules follow width and parallel run as written, so the project adds no check of its own for them.
+     - ``make rules`` in CI; ``tests/test_lub_check.py``; pending rows.
+   * - The one-unit bit cannot sit on the centre of an even grid.
+     - minor
+     - A 13 by 27 grid with b0 on the centre cell, from one array map.
+     - ``tests/test_array_map.py``; the array's LVS.

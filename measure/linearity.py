@@ -3,7 +3,7 @@
 import sys
 
 from . import MeasureError
-from . import table
+from . import sequence, table
 
 
 def profile(currents):
@@ -32,8 +32,13 @@ def linearity(currents):
 def main(argv=None):
     parser = table.Parser(prog="measure.linearity", description="DNL and INL of a code sweep (code, current in A)")
     parser.add_argument("file", nargs="?", default="transfer.txt")
+    parser.add_argument("--schedule", metavar="TABLE",
+                        help="code windows (code, start s, end s), which make the file a record of time and current, "
+                             "read at each window's end")
     args = parser.parse_args(argv)
     rows = table.read(args.file, 2)
+    if args.schedule:
+        rows = sequence.ends(rows, sequence.schedule(args.schedule))
     return linearity(table.codes(rows, args.file))
 
 

@@ -11,7 +11,7 @@ BUILD = ROOT / "build" / "cells"
 
 CELLS = {
     "idac_unit": ("vdd vbp vcas out", [
-        "xm1 n1 vbp vdd vdd sg13_lv_pmos w=0.6u l=5u ng=1 m=1",
+        "xm1 n1 vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
         "xm2 out vcas n1 vdd sg13_lv_pmos w=2u l=2u ng=1 m=1",
     ]),
     "idac_switch": ("on cell iout vswh vdd vss", [
@@ -31,14 +31,14 @@ CELLS = {
         "xmsd vss vdd cell vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
     ]),
     "idac_bias": ("vbp vcas vswh vdd vss", [
-        "xmb1 nb vbp vdd vdd sg13_lv_pmos w=0.6u l=5u ng=1 m=1",
-        "xmb2 nb vbp vdd vdd sg13_lv_pmos w=0.6u l=5u ng=1 m=1",
+        "xmb1 nb vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmb2 nb vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
         "xmn1 nx nx vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
         "xmn2 nb nb nx vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
         "xmn3 ny nx vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
         "xmn4 vcas nb ny vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
         "xm5 vcas vcas vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 m=1",
-        "xmb3 vswh vbp vdd vdd sg13_lv_pmos w=0.6u l=5u ng=1 m=1",
+        "xmb3 vswh vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
         "xmw1 nw nw vswh vdd sg13_lv_pmos w=0.3u l=10u ng=1 m=1",
         "xmw2 nw nw vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1",
         "xmcw vss vswh vss vss sg13_lv_nmos w=5u l=5u ng=1 m=1",

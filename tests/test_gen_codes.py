@@ -103,7 +103,8 @@ def test_power_holds_full_scale():
     assert all(points == [(0.0, 1)] for points in sources.values())
 
 
-@pytest.mark.parametrize("name", ["function_codes.spice", "function_schedule.txt", "settling_codes.spice", "power_codes.spice"])
+@pytest.mark.parametrize("name", ["function_codes.spice", "function_schedule.txt", "settling_codes.spice", "power_codes.spice",
+                                  "linearity_codes.spice", "linearity_schedule.txt"])
 def test_committed_outputs_match_the_generator(name):
     text = (ROOT / "benches" / name).read_text()
     assert text == gen_codes.outputs()[name]
@@ -114,3 +115,39 @@ def test_schedule_table_reads_back():
     rows = [line.split() for line in (ROOT / "benches" / "function_schedule.txt").read_text().splitlines()[2:]]
     assert [(int(code), float(start), float(end)) for code, start, end in rows] == \
         [(code, pytest.approx(start), pytest.approx(end)) for code, start, end in gen_codes.function_schedule()]
+
+
+@pytest.fixture(scope="module")
+def linearity():
+    schedule = gen_codes.linearity_schedule()
+    return schedule, pins(gen_codes.sources(schedule, edge=gen_codes.LINEARITY_EDGE))
+
+
+def test_linearity_visits_every_code_once_in_order(linearity):
+    schedule, _ = linearity
+    assert [code for code, _, _ in schedule] == list(range(256))
+    assert all(earlier[2] == later[1] for earlier, later in zip(schedule, schedule[1:]))
+
+
+def test_linearity_pins_hold_each_code_up_to_its_window_end(linearity):
+    schedule, sources = linearity
+    for code, start, end in schedule[1:]:
+        assert code_at(sources, start) == code - 1
+        assert code_at(sources, start + 2 * gen_codes.LINEARITY_EDGE) == code
+        assert code_at(sources, end) == code
+
+
+def test_linearity_holds_every_code_20_us(linearity):
+    schedule, _ = linearity
+    assert schedule[0][2] == pytest.approx(2e-6)
+    for _, start, end in schedule[1:]:
+        assert end - start == pytest.approx(20e-6)
+    assert schedule[-1][2] == pytest.approx(5102e-6)
+
+
+def test_linearity_edges_take_10_ns(linearity):
+    _, sources = linearity
+    for points in sources.values():
+        for (start, low), (stop, high) in zip(points, points[1:]):
+            if low != high:
+                assert stop - start == pytest.approx(10e-9, abs=1e-15)

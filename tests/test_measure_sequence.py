@@ -154,3 +154,81 @@ def test_function_finds_no_current(tmp_path):
     done = run("--schedule", CASES / "schedule.txt", write(tmp_path / "function.txt", record(levels)))
     assert done.returncode == 1
     assert done.stdout == ""
+
+
+def staircase_record(levels, windows, step=0.1e-6):
+    """Samples every step inside each window plus one exactly at its end; the level moves 20 ns after the
+    window starts, after a glitch."""
+    rows = [[windows[0][1], levels[windows[0][0]]]]
+    for code, start, end in windows:
+        time = start + step / 2
+        while time < end:
+            rows.append([time, -30e-6 if time < start + 20e-9 else levels[code]])
+            time += step
+        rows.append([end, levels[code]])
+    return rows
+
+
+def test_ends_reads_each_window_at_its_end():
+    found = sequence.ends(staircase_record(LEVELS, WINDOWS), WINDOWS)
+    assert found == [[code, pytest.approx(LEVELS[code], rel=1e-12)] for code, _, _ in WINDOWS]
+
+
+def test_ends_takes_the_end_sample_not_an_earlier_one():
+    rows = staircase_record(LEVELS, WINDOWS)
+    rows[-2][1] = 2 * LEVELS[255]
+    rows[-1][1] = 0.5 * LEVELS[255]
+    assert sequence.ends(rows, WINDOWS)[-1] == [255, pytest.approx(0.5 * LEVELS[255])]
+
+
+def test_ends_needs_a_sample_at_the_window_end():
+    rows = [row for row in staircase_record(LEVELS, WINDOWS) if row[0] != 4e-6]
+    with pytest.raises(MeasureError, match="no sample at its end"):
+        sequence.ends(rows, WINDOWS)
+
+
+def test_ends_needs_samples_inside_the_window():
+    rows = [row for row in staircase_record(LEVELS, WINDOWS) if not 3e-6 < row[0] < 4e-6]
+    with pytest.raises(MeasureError):
+        sequence.ends(rows, WINDOWS)
+
+
+@pytest.mark.parametrize("windows", [
+    [(1, 2e-6, 3e-6), (0, 1e-6, 2e-6)],
+    [(0, 1e-6, 2e-6), (0, 2e-6, 2e-6)],
+    [(0, 1e-6, 6.01e-6)],
+    [],
+])
+def test_ends_refuses_bad_windows(windows):
+    with pytest.raises(MeasureError):
+        sequence.ends(staircase_record(LEVELS, WINDOWS), windows)
+
+
+def linearity_run(*args):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    return subprocess.run([sys.executable, "-m", "measure.linearity", *map(str, args)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_linearity_reads_a_staircase_through_its_schedule(tmp_path):
+    windows = [(code, 1e-6 + code * 1e-6, 2e-6 + code * 1e-6) for code in range(256)]
+    levels = {code: 1e-9 + code * 101e-9 for code in range(256)}
+    levels[100] += 0.3 * 101e-9
+    (tmp_path / "schedule.txt").write_text("code start_s end_s\n" + "".join(f"{c} {s:.9g} {e:.9g}\n" for c, s, e in windows))
+    done = linearity_run("--schedule", tmp_path / "schedule.txt",
+                         write(tmp_path / "transfer.txt", staircase_record(levels, windows, step=0.25e-6)))
+    assert done.returncode == 0, done.stderr
+    found = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    assert found["dnl_max_lsb"] == pytest.approx(0.3, rel=1e-6)
+    assert found["inl_max_lsb"] == pytest.approx(0.3, rel=1e-6)
+    assert found["full_scale_ua"] == pytest.approx(25.756, rel=1e-6)
+
+
+def test_linearity_refuses_a_schedule_missing_codes(tmp_path):
+    windows = [(code, 1e-6 + code * 1e-6, 2e-6 + code * 1e-6) for code in range(255)]
+    levels = {code: code * LSB for code in range(256)}
+    (tmp_path / "schedule.txt").write_text("code start_s end_s\n" + "".join(f"{c} {s:.9g} {e:.9g}\n" for c, s, e in windows))
+    done = linearity_run("--schedule", tmp_path / "schedule.txt",
+                         write(tmp_path / "transfer.txt", staircase_record(levels, windows)))
+    assert done.returncode == 1
+    assert done.stdout == ""

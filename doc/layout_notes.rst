@@ -1,0 +1,99 @@
+Unit array layout
+=================
+
+The unit array is drawn in Magic by ``layout/idac_array.tcl`` from the array map ``layout/idac_array.map``. The same map is read by ``spice/gen_array.py``, which types out the array netlist, so a unit that moves or disappears in the map moves or disappears in both. The map is written by ``layout/gen_map.py``, and ``make layout`` writes ``build/layout/idac_array.gds``.
+
+Placement
+---------
+
+The live units sit on a grid of 11 columns by 25 rows, with a ring of dummies all round, so the drawn array holds 13 by 27 units. Of the 351 units, 265 are live, 10 are fill dummies and 76 form the ring. The one-unit bit b0 is placed on the centre cell. Every other group is placed as whole orbits of the grid's two mirror axes (pairs on the centre row or column, quads elsewhere), so each group is symmetric about the centre row and the centre column and has its centroid on the centre cell.
+
+The orbits are first dealt out in order of distance from the centre, then swapped between groups until every group's mean squared distance across and along the array is near that of the whole array. A bowl-shaped gradient then moves every weight by nearly the same fraction. The mirror's ten units take two quads and one pair, spread in the same way, so the input diode sees the array's average.
+
+.. list-table:: Mean squared distance from the centre, in row pitches squared, with the unit taken as 3.6 row pitches wide
+   :header-rows: 1
+
+   * - Group
+     - Across
+     - Along
+   * - whole array
+     - 129.6
+     - 52.0
+   * - s1 to s15
+     - 123.1 to 139.3
+     - 51.3 to 53.8
+   * - b3
+     - 129.6
+     - 50.0
+   * - b2 (one quad)
+     - 116.6
+     - 49.0
+   * - m
+     - 129.6
+     - 51.4
+
+Unit and wiring
+---------------
+
+The unit cell contains the source M1 and the cascode M2 side by side, drawn by the PDK's device generator at the sizes read from the unit's netlist (``build/cells/idac_unit.spice``), with n1 joined on Metal1 between them. The source's gate contact faces up and the cascode's faces down, so each gate lies under its own bias track. A well-tie strip along the bottom of every unit carries the row's vdd rail. At W = 0.84 um, L = 7 um (M1) and W = 2 um, L = 2 um (M2) the unit is 12.6 by 3.45 um. Its width is set by the 20 cell-line tracks that pass over it.
+
+.. list-table:: Nets
+   :header-rows: 1
+
+   * - Net
+     - Drawn as
+   * - vdd
+     - Metal1 rail over the well ties of each row, tapped to a Metal3 strap left of the array
+   * - vbp, vcas
+     - one straight Metal2 track per row, over the gate contacts, each tapped to its Metal3 strap left of the array
+   * - cell0 to cell18, cellm
+     - one straight Metal3 track per line over every inner column, joined by one Metal4 bus per line above the array
+   * - vss
+     - p+ substrate ring round the n-well, on Metal1
+
+A live unit is joined to vbp and vcas by one Via1 each, and its drain reaches its own line's track through a short Metal2 stub. A dummy has both gates and its drain tied to vdd on Metal1. Every port is labelled in the top cell (Metal3 for vdd, vbp and vcas, Metal4 for the cell lines, Metal1 for vss). The array contains no NMOS device and so no N+ active outside the n-well.
+
+Results
+-------
+
+The figures come from ``signoff run signoff/idac_array.toml`` on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - area
+     - 18856 um²
+   * - DRC (PDK KLayout deck, density and antenna rules not run)
+     - no violation
+   * - LVS
+     - 702 devices and 24 ports match
+   * - extracted wiring capacitance, all nets
+     - 6091 fF
+   * - each segment and bit line, cell1 to cell18
+     - 415 to 444 fF
+   * - cell0 and cellm
+     - 285 fF
+   * - worst segment against sixteen bit units, typical, nominal devices
+     - below 1e-12 %
+
+Note that each cell line now carries about 0.42 pF, mostly to its neighbouring lines, where the schematic's estimate was 20 fF. With segment 8 one unit short in the map, LVS still matches and the segment error is 6.25 %.
+
+Failures met
+------------
+
+Segments placed in bands
+   Dealing the orbits by distance alone, with the unit 3.6 times as wide as tall, sorted them mainly by column. Segments s2 and s3 ended up mostly in the rows next to the centre row, with a mean squared distance along the array of 4.8 and 9.2 row pitches squared against 52 for the whole array. Fix: orbits of equal size are swapped between groups while that brings both moments of each group nearer the array's.
+
+A refused map gave exit status 0
+   The script first ended an error with Magic's ``quit`` followed by ``exit 1``, and Magic then exited with status 0. Only the missing GDS told make that the run had failed. Fix: the script ends an error with ``exit 1`` alone, and the make rule removes the old GDS before the run and checks that a new one was written.
+
+Other unit sizes
+   The script was run at six other unit sizes, each through DRC and LVS, because the unit may still be resized. Three failed before the script was changed:
+
+   - At W = 0.6 um, L = 5 um the drain of some units lay under its own track, so the Metal2 stub was a 0.3 um square below the Metal2 minimum area (M2.d, 0.144 um²). The stub is now at least 0.6 um long.
+   - At W = 0.3 um the n1 jumper, 0.3 um tall, came within 0.16 um of the source's gate contact (M1.b). The jumper is now no taller than the diffusion contacts it joins.
+   - With a cascode narrower than the source (W = 1 um under W = 3 um, and W = 0.5 um under W = 1.5 um), the output stub missed the cascode's drain, and with both devices narrow the two bias tracks came closer than the stub needs. The drain is now extended on Metal1 up to the stub, and the source is raised when the tracks would be too close.
+
+   After these changes every size passed DRC and LVS.

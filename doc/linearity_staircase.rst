@@ -1,0 +1,50 @@
+Linearity bench as a code staircase
+===================================
+
+Failure
+-------
+
+The first linearity bench stepped the code voltage through all 256 codes in one DC sweep. At nearly every step Newton iteration from the previous code's solution failed, and ngspice fell back to dynamic gmin stepping, which restarts from all nodes at zero. A sweep took 4.5 to 5.3 minutes on one thread at typical and about 8 minutes at slow with several side by side, and the 33 sweeps of the sign-off run made CI take 2531 s.
+
+Cause
+-----
+
+At a code step, a cell's two steering switches change state at once. Newton linearises them at the old solution, where the switch that is about to conduct is still off and the one about to stop is already given an off gate, so the cell node is left with a unit current source and two devices of near zero conductance. The first Newton update throws that node, and the cascode above it, volts away, and the kit's PSP devices, compiled by OpenVAF, carry no voltage limiting that would pull them back. Hand runs of 32 codes at typical confirmed that the failure does not need the decoder (the on lines driven by bench sources fail as often), that an ideal load does not remove it, and that ideal vbp, vcas and vswh only reduce it (11 of 32 steps against 31 of 32). More iterations (200), spice3 gmin stepping from the previous solution and source stepping did not help, and the transient operating point that ngspice tries last returned a code 1 current of 13 nA with no error.
+
+Fix
+---
+
+``benches/linearity.spice`` steps the codes in transient, where the node capacitances carry each switch across. ``benches/gen_codes.py`` types out the pin sources: code 0 from the operating point for 2 us, then each code for 20 us, with 10 ns edges through the fixture's 1 kohm. Each code is read by ``measure.linearity --schedule`` at its window's end, where the next edge's breakpoint puts a time point. Gear integration with a loose truncation tolerance (trtol = 40) and steps of up to 10 us keep a code to about 21 time points. The reading at the window's end is the settled current, not the path to it, which the loose tolerance does not change.
+
+The hold is set by the drawn array. Its cell lines couple 10 to 24 fF each into vbp and vcas, so every code step kicks vbp, which the diode restores with a time constant near 1 us. Holds of 20 us read every code within 0.004 LSB of holds of 60 us (typical) and 80 us (slow), in hand runs of codes 239 to 255 on the extracted array. Holds of 5 us, enough on the schematic, left up to 0.035 LSB.
+
+Comparison with the DC sweep
+----------------------------
+
+Both benches were run by ``signoff sim`` at the slow corner on the extracted array, nominal and mismatch samples 1 and 2, three runs of each side by side with other jobs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - DNL, DC / staircase (LSB)
+     - INL, DC / staircase (LSB)
+     - Full scale, DC / staircase (uA)
+     - Worst code difference (LSB)
+   * - nominal
+     - 0.0025 / 0.0026
+     - 0.0014 / 0.0031
+     - 25.4125 / 25.4124
+     - 0.0021
+   * - sample 1
+     - 0.1120 / 0.1126
+     - 0.1649 / 0.1650
+     - 26.7272 / 26.7271
+     - 0.0012
+   * - sample 2
+     - 0.0989 / 0.0994
+     - 0.1770 / 0.1771
+     - 25.7090 / 25.7090
+     - 0.0016
+
+The three DC sweeps took 8 min 2 s, the three staircases 1 min 46 s. The same comparison on the schematic array, with 5 us holds, gave figures within 0.003 LSB and the three runs took 8 min 15 s against 1 min 14 s.
