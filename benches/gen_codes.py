@@ -17,8 +17,9 @@ FUNCTION_CODES = [0, 1, 2, 4, 8, *range(16, 256, 16), 255]
 
 # linearity: all 256 codes in turn as a slow staircase, each read at its window's end, which is the next
 # edge's breakpoint. a dc sweep needs gmin stepping at nearly every code step, which made it five times slower.
-# each step kicks vbp and vcas through the drawn cell lines' coupling, and the diode restores vbp with a time
-# constant near 1 us. a 20 us hold reads every code within 0.004 LSB of a 60 to 80 us hold at typical and slow
+# each step kicks vbp and vcas, which the diode and the bias stack restore with time constants near 1 us.
+# a 20 us hold reads every code within 0.004 LSB of a 60 to 80 us hold at typical and slow, on the drawn
+# array with and without its vdd shields, and costs about a tenth more time points than a 5 us hold
 LINEARITY_EDGE = 10e-9
 LINEARITY_FIRST = 2e-6
 LINEARITY_HOLD = 20e-6

@@ -35,7 +35,7 @@ The orbits are first dealt out in order of distance from the centre, then swappe
 Unit and wiring
 ---------------
 
-The unit cell contains the source M1 and the cascode M2 side by side, drawn by the PDK's device generator at the sizes read from the unit's netlist (``build/cells/idac_unit.spice``), with n1 joined on Metal1 between them. The source's gate contact faces up and the cascode's faces down, so each gate lies under its own bias track. A well-tie strip along the bottom of every unit carries the row's vdd rail. At W = 0.84 um, L = 7 um (M1) and W = 2 um, L = 2 um (M2) the unit is 12.6 by 3.45 um. Its width is set by the 20 cell-line tracks that pass over it.
+The unit cell contains the source M1 and the cascode M2 side by side, drawn by the PDK's device generator at the sizes read from the unit's netlist (``build/cells/idac_unit.spice``), with n1 joined on Metal1 between them. The source's gate contact faces up and the cascode's faces down, so each gate lies under its own bias track. A well-tie strip along the bottom of every unit carries the row's vdd rail. At W = 0.84 um, L = 7 um (M1) and W = 2 um, L = 2 um (M2) the unit is 12.6 by 3.45 um. Its width is set by the two devices, with the 22 track slots that pass over it only just narrower.
 
 .. list-table:: Nets
    :header-rows: 1
@@ -43,20 +43,24 @@ The unit cell contains the source M1 and the cascode M2 side by side, drawn by t
    * - Net
      - Drawn as
    * - vdd
-     - Metal1 rail over the well ties of each row, tapped to a Metal3 strap left of the array
+     - Metal1 rail over the well ties of each row, tapped to a Metal3 strap left of the array, which also carries the Metal3 shield over every row
    * - vbp, vcas
      - one straight Metal2 track per row, over the gate contacts, each tapped to its Metal3 strap left of the array
-   * - cell0 to cell18, cellm
-     - one straight Metal3 track per line over every inner column, joined by one Metal4 bus per line above the array
+   * - cell0 to cell18
+     - one straight Metal4 track per line over every inner column, joined by one Metal5 bus per line above the array
+   * - cellm
+     - one Metal4 track over every inner column between two vdd tracks, joined by a Metal5 bus below the array
    * - vss
      - p+ substrate ring round the n-well, on Metal1
 
-A live unit is joined to vbp and vcas by one Via1 each, and its drain reaches its own line's track through a short Metal2 stub. A dummy has both gates and its drain tied to vdd on Metal1. Every port is labelled in the top cell (Metal3 for vdd, vbp and vcas, Metal4 for the cell lines, Metal1 for vss). The array contains no NMOS device and so no N+ active outside the n-well.
+A live unit is joined to vbp and vcas by one Via1 each. Its drain rises through Via1 and Via2 to a short Metal3 stub, which meets its own line's track through a Via3. A dummy has both gates and its drain tied to vdd on Metal1. Every port is labelled in the top cell (Metal3 for vdd, vbp and vcas, Metal5 for the cell lines, Metal1 for vss). The array contains no NMOS device and so no N+ active outside the n-well.
+
+The cell lines are kept off the bias nets by vdd shields. A Metal3 shield covers every row except a channel 0.8 um tall that takes the drain stubs, and a Metal2 shield under that channel fills the space between the two bias tracks, tied to the source's rail strap in every unit. The track of cellm lies right of every drain, so no other line's stub passes under it, and a vdd track on each side separates it from cell18 and from cell0 of the next column. The tracks are 0.24 um wide on a 0.54 um pitch.
 
 Results
 -------
 
-The figures come from ``signoff run signoff/idac_array.toml`` on the extracted layout.
+The figures come from ``signoff run signoff/idac_array.toml`` on the extracted layout. The coupling rows add up the capacitors between the named nets in its netlist.
 
 .. list-table::
    :header-rows: 1
@@ -64,21 +68,25 @@ The figures come from ``signoff run signoff/idac_array.toml`` on the extracted l
    * - Figure
      - Value
    * - area
-     - 18856 um²
+     - 18970 um²
    * - DRC (PDK KLayout deck, density and antenna rules not run)
      - no violation
    * - LVS
      - 702 devices and 24 ports match
    * - extracted wiring capacitance, all nets
-     - 6091 fF
+     - 9378 fF
    * - each segment and bit line, cell1 to cell18
-     - 415 to 444 fF
-   * - cell0 and cellm
-     - 285 fF
+     - 441 to 530 fF
+   * - cell0, cellm
+     - 329 fF, 382 fF
+   * - all cell lines to vbp, to vcas
+     - 22 fF, 32 fF
+   * - cellm to the other cell lines
+     - 1.5 fF
    * - worst segment against sixteen bit units, typical, nominal devices
-     - below 1e-12 %
+     - below 1e-11 %
 
-Note that each cell line now carries about 0.42 pF, mostly to its neighbouring lines, where the schematic's estimate was 20 fF. With segment 8 one unit short in the map, LVS still matches and the segment error is 6.25 %.
+Note that each cell line now carries about 0.5 pF, mostly to its neighbouring lines and the shield, where the schematic's estimate was 20 fF. With segment 8 one unit short in the map, LVS still matches and the segment error is 6.25 %.
 
 Failures met
 ------------
@@ -97,3 +105,8 @@ Other unit sizes
    - With a cascode narrower than the source (W = 1 um under W = 3 um, and W = 0.5 um under W = 1.5 um), the output stub missed the cascode's drain, and with both devices narrow the two bias tracks came closer than the stub needs. The drain is now extended on Metal1 up to the stub, and the source is raised when the tracks would be too close.
 
    After these changes every size passed DRC and LVS.
+
+Cell lines coupled into the bias
+   With the cell lines on Metal3 straight over the Metal2 bias tracks and the source's gate, the extraction gave 311 fF from the twenty lines to vbp and 296 fF to vcas. A code step moves the lines by 0.1 to 0.4 V, and the charge it put on vbp decayed with the input diode's time constant of about 1 us. The full-scale step of the settling bench took 2.18 us to come within 0.5 LSB at typical, against 0.05 us on the schematic. Fix: the lines were raised to Metal4 over the vdd shields described above, which cut the coupling to 22 fF and 32 fF.
+
+   That alone brought the settling time only to 1.69 us. The rest came from cellm, which had 244 fF to the other lines, mostly to cell18 beside it. The mirror's replica switch joins cellm to the input diode, so a step on a neighbouring line moves vbp through cellm as well. With that coupling deleted from a copy of the extracted netlist, the same bench gave 0.049 us. Fix: cellm was given the shielded slot and its own bus below the array, which cut its coupling to the other lines to 1.5 fF. The settling time is now 0.052 us at typical (0.047 us at slow, 0.067 us at fast), and the array grew by 0.6 %. Six other unit sizes, among them the four named above, were run again through DRC and LVS and pass.

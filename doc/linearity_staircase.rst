@@ -16,12 +16,12 @@ Fix
 
 ``benches/linearity.spice`` steps the codes in transient, where the node capacitances carry each switch across. ``benches/gen_codes.py`` types out the pin sources: code 0 from the operating point for 2 us, then each code for 20 us, with 10 ns edges through the fixture's 1 kohm. Each code is read by ``measure.linearity --schedule`` at its window's end, where the next edge's breakpoint puts a time point. Gear integration with a loose truncation tolerance (trtol = 40) and steps of up to 10 us keep a code to about 21 time points. The reading at the window's end is the settled current, not the path to it, which the loose tolerance does not change.
 
-The hold is set by the drawn array. Its cell lines couple 10 to 24 fF each into vbp and vcas, so every code step kicks vbp, which the diode restores with a time constant near 1 us. Holds of 20 us read every code within 0.004 LSB of holds of 60 us (typical) and 80 us (slow), in hand runs of codes 239 to 255 on the extracted array. Holds of 5 us, enough on the schematic, left up to 0.035 LSB.
+The hold was set on the first drawing of the array, whose cell lines coupled 10 to 24 fF each into vbp and vcas, so that every code step kicked vbp, which the diode restores with a time constant near 1 us. Holds of 20 us read every code within 0.004 LSB of holds of 60 us (typical) and 80 us (slow), in hand runs of codes 239 to 255 on the extracted array, where 5 us holds, enough on the schematic, left up to 0.035 LSB. The vdd shields added to the drawing since (see the layout notes) cut that coupling about tenfold. The same hand runs then put 5, 10 and 20 us holds all within 0.005 LSB of the long ones. The 20 us hold is kept, since it costs only about a tenth more time points.
 
 Comparison with the DC sweep
 ----------------------------
 
-Both benches were run by ``signoff sim`` at the slow corner on the extracted array, nominal and mismatch samples 1 and 2, three runs of each side by side with other jobs on the machine.
+Both benches were run by ``signoff sim`` at the slow corner on the first extracted array (before its shields), nominal and mismatch samples 1 and 2, three runs of each side by side with other jobs on the machine.
 
 .. list-table::
    :header-rows: 1

@@ -138,16 +138,20 @@ foreach {name cell} [list source $source_cell cascode $cascode_cell] {
     }
 }
 
-# unit pitch
-set track_pitch 0.6
-set tracks 20
+# unit pitch: the lines cell0 to cell18 take slots 0 to 18, and cellm takes
+# slot 20 between two vdd shield tracks
+set track_pitch 0.54
+set track_width 0.24
+set tracks 22
+set mirror_slot 20
+set shield_slots {19 21}
+set bus_pitch 0.6
 set rail 0.3
 set device_gap 0.6
 set source_width [expr {[lindex $shape(source,pdiff) 2] - [lindex $shape(source,pdiff) 0]}]
 set cascode_width [expr {[lindex $shape(cascode,pdiff) 2] - [lindex $shape(cascode,pdiff) 0]}]
 set content [expr {$source_width + $device_gap + $cascode_width}]
 set unit_width [snap_up [expr {max($content + 1.6, $tracks * $track_pitch + 0.6)}] 0.05]
-set first_track [snap [expr {($unit_width - ($tracks - 1) * $track_pitch) / 2.0}]]
 
 # placement of both devices in the unit: channels on one centre line, as low as
 # the cascode's gate contact (0.3 um above the rail) and the source's diffusion allow
@@ -185,6 +189,28 @@ set stub_high [expr {$source_gate_y - 0.51}]
 if {$stub_high < $stub_low - 1e-6} {fail "no room for the output stub between the bias tracks"}
 set stub_y [snap [expr {min(($stub_low + $stub_high) / 2.0, max($stub_low, ($cy0 + $cy1) / 2.0))}]]
 set drain_x [snap [expr {$cx1 - 0.08}]]
+
+# vdd shields: metal3 over the whole row but for a channel that takes the stubs,
+# and metal2 between the bias tracks under that channel. The 0.25 um gaps keep
+# the wide-metal spacing (0.24 um) of a shield that runs alongside.
+set shield_gap 0.25
+set pad_half 0.25
+set channel_low [expr {$stub_y - 0.15 - $shield_gap}]
+set channel_high [expr {$stub_y + 0.15 + $shield_gap}]
+set under_low [expr {$cascode_gate_y + 0.15 + $shield_gap}]
+set under_high [expr {$source_gate_y - 0.15 - $shield_gap}]
+if {$under_high < $under_low + 0.2} {fail "no room for the metal2 shield between the bias tracks"}
+
+# the metal2 shield's via1 lands on the source's rail strap with a metal1 endcap
+set shield_via_low [expr {max($under_low + 0.1, 0.2 + 0.15)}]
+set shield_via_high [expr {min($under_high - 0.1, [lindex $at(source,pdiffc) 3] - 0.15)}]
+if {$shield_via_high < $shield_via_low} {fail "no room for the metal2 shield's via on the source"}
+set shield_via_y [snap [expr {($shield_via_low + $shield_via_high) / 2.0}]]
+
+# the mirror's track lies 0.42 um right of the drain and every other line's track
+# left of it, so no other line's stub passes under cellm and no via2 meets a via3.
+# On a narrow unit the first tracks of a column lie over the column to its left.
+set first_track [snap [expr {$drain_x + 0.42 - $mirror_slot * $track_pitch}]]
 
 puts "idac_array.tcl: source w $w1 l $l1, cascode w $w2 l $l2, unit $unit_width x $unit_height um"
 
@@ -235,6 +261,7 @@ set strap_x(vdd) -3.0
 set strap_x(vbp) -3.9
 set strap_x(vcas) -4.8
 set bus_y [expr {$height + $well_margin + $ring_gap + $ring_width + 1.15}]
+set mirror_bus_y [expr {-$well_margin - $ring_gap - $ring_width - 1.15}]
 
 load idac_array -silent
 
@@ -250,13 +277,18 @@ for {set row 0} {$row < $row_count} {incr row} {
         if {$line >= 0} {
             via via1 [expr {$x + $source_gate_x}] [expr {$y + $source_gate_y}] metal1
             via via1 [expr {$x + $cascode_gate_x}] [expr {$y + $cascode_gate_y}] metal1
-            set track_x [expr {$x + $first_track + $line * $track_pitch}]
+            set slot [expr {$line == 19 ? $mirror_slot : $line}]
+            set track_x [expr {$x + $first_track + $slot * $track_pitch}]
+            # drain up to the metal3 stub in the shield's channel, then up to the line
             via via1 [expr {$x + $drain_x}] [expr {$y + $stub_y}] metal1
-            # at least 0.6 um long for the metal2 minimum area
+            rect metal2 [expr {$x + $drain_x - $pad_half}] [expr {$y + $stub_y - 0.15}] \
+                [expr {$x + $drain_x + $pad_half}] [expr {$y + $stub_y + 0.15}]
+            via via2 [expr {$x + $drain_x}] [expr {$y + $stub_y}]
+            # at least 0.6 um long for the metal3 minimum area
             set stub_x0 [expr {min($x + $drain_x, $track_x) - 0.15}]
             set stub_x1 [expr {max($x + $drain_x, $track_x, $stub_x0 + 0.45) + 0.15}]
-            rect metal2 $stub_x0 [expr {$y + $stub_y - 0.15}] $stub_x1 [expr {$y + $stub_y + 0.15}]
-            via via2 $track_x [expr {$y + $stub_y}]
+            rect metal3 $stub_x0 [expr {$y + $stub_y - 0.15}] $stub_x1 [expr {$y + $stub_y + 0.15}]
+            via via3 $track_x [expr {$y + $stub_y}]
         } else {
             # dummy: both gates and the output on vdd
             rect metal1 [expr {$x + $sx0 - 0.05}] [expr {$y + $sy1 - 0.1}] \
@@ -277,6 +309,18 @@ for {set row 0} {$row < $row_count} {incr row} {
     via via1 -0.35 [expr {$y + $rail / 2.0}]
     rect metal2 [expr {$strap_x(vdd) - 0.15}] $y -0.2 [expr {$y + $rail}]
     via via2 $strap_x(vdd) [expr {$y + $rail / 2.0}]
+
+    # metal2 shield of the row, one piece from drain pad to drain pad, each tied to a source
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $unit_width}]
+        set x0 [expr {$column == 0 ? 0 : $x - $unit_width + $drain_x + $pad_half + $shield_gap}]
+        rect metal2 $x0 [expr {$y + $under_low}] [expr {$x + $drain_x - $pad_half - $shield_gap}] [expr {$y + $under_high}]
+        via via1 [expr {$x + $sx0 + 0.08}] [expr {$y + $shield_via_y}]
+    }
+
+    # metal3 shield of the row, joined to the vdd strap
+    rect metal3 [expr {$strap_x(vdd) - 0.15}] $y $width [expr {$y + $channel_low}]
+    rect metal3 [expr {$strap_x(vdd) - 0.15}] [expr {$y + $channel_high}] $width [expr {$y + $unit_height}]
 }
 
 # n-well over the whole array
@@ -303,17 +347,39 @@ foreach net {vdd vbp vcas} {
     rect metal3 [expr {$strap_x($net) - 0.15}] 0 [expr {$strap_x($net) + 0.15}] $height
 }
 
-# cell lines: every line over every inner column, joined by one bus each above the array
-for {set line 0} {$line < $tracks} {incr line} {
-    set y [expr {$bus_y + $line * $track_pitch}]
+# cell0 to cell18 over every inner column, joined by one bus each above the array
+proc track {layer x y0 y1} {
+    global track_width
+    rect $layer [expr {$x - $track_width / 2.0}] $y0 [expr {$x + $track_width / 2.0}] $y1
+}
+set bus_top [expr {$bus_y + 18 * $bus_pitch + 0.15}]
+for {set line 0} {$line < 19} {incr line} {
+    set y [expr {$bus_y + $line * $bus_pitch}]
     set left [expr {$unit_width + $first_track + $line * $track_pitch}]
     set right [expr {($columns - 2) * $unit_width + $first_track + $line * $track_pitch}]
-    rect metal4 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+    rect metal5 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
     for {set column 1} {$column < $columns - 1} {incr column} {
         set x [expr {$column * $unit_width + $first_track + $line * $track_pitch}]
-        rect metal3 [expr {$x - 0.15}] $unit_height [expr {$x + 0.15}] \
-            [expr {$bus_y + ($tracks - 1) * $track_pitch + 0.15}]
-        via via3 $x $y
+        track metal4 $x $unit_height $bus_top
+        via via4 $x $y
+    }
+}
+
+# cellm runs down to its own bus below the array, so that it crosses no other
+# line's bus, and between vdd tracks tied to the metal3 shield in every row
+set left [expr {$unit_width + $first_track + $mirror_slot * $track_pitch}]
+set right [expr {($columns - 2) * $unit_width + $first_track + $mirror_slot * $track_pitch}]
+rect metal5 [expr {$left - 0.15}] [expr {$mirror_bus_y - 0.15}] [expr {$right + 0.15}] [expr {$mirror_bus_y + 0.15}]
+for {set column 1} {$column < $columns - 1} {incr column} {
+    set x [expr {$column * $unit_width + $first_track + $mirror_slot * $track_pitch}]
+    track metal4 $x [expr {$mirror_bus_y - 0.15}] [expr {$height - $unit_height}]
+    via via4 $x $mirror_bus_y
+    foreach slot $shield_slots {
+        set x [expr {$column * $unit_width + $first_track + $slot * $track_pitch}]
+        track metal4 $x 0 $height
+        for {set row 0} {$row < $row_count} {incr row} {
+            via via3 $x [expr {$row * $unit_height + ($channel_high + $unit_height) / 2.0}]
+        }
     }
 }
 
@@ -347,10 +413,15 @@ foreach name $names {
                 [expr {$ring_x0 + $ring_width - $inset}] [expr {$height / 2.0 + 0.2}]
         }
         cell* {
-            set line [expr {$name eq "cellm" ? 19 : [string range $name 4 end]}]
-            set x [expr {$unit_width + $first_track + $line * $track_pitch}]
-            set y [expr {$bus_y + $line * $track_pitch}]
-            port_label $name $index metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            if {$name eq "cellm"} {
+                set x [expr {$unit_width + $first_track + $mirror_slot * $track_pitch}]
+                set y $mirror_bus_y
+            } else {
+                set line [string range $name 4 end]
+                set x [expr {$unit_width + $first_track + $line * $track_pitch}]
+                set y [expr {$bus_y + $line * $bus_pitch}]
+            }
+            port_label $name $index metal5 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         }
         default {
             port_label $name $index metal3 [expr {$strap_x($name) - 0.1}] [expr {$height - 0.6}] \
