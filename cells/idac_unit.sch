@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {long source for matching
-w/l kept at 0.12 from the first cut
-twice its area for inl margin} 160 -40 0 0 0.3 0.3 {}
+twice the first cut's area, w/l kept at 0.12
+sigma(i)/i near 1.2 %, worst inl 0.27 lsb} 160 -40 0 0 0.3 0.3 {}
 T {cascode in weak inversion
 low vdsat, l = 2u for gain} 160 120 0 0 0.3 0.3 {}
 N 20 -60 20 -30 {}

@@ -29,26 +29,41 @@ clk and rst_n belong to the register, which is not built yet. When it is, its fl
 
 ## Results
 
-Every figure below comes from the schematic netlists (leaf cells netlisted from xschem with the kit's cparasitic wire loads, the decoder as the kit's standard-cell transistors), simulated in ngspice by the whole sign-off run `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (2531 s on this machine's 8 cores), after the mirror fix in `doc/settling_fast_overshoot.rst`. No figure comes from an extracted layout or from a model, since neither exists yet. Nominal devices unless the row says mismatch.
+Every figure below comes from one run, the whole sign-off `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (642 s on this machine's 8 cores, the whole of CI). The unit array is simulated from its drawn layout, extracted by Magic with wiring capacitance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder as the kit's standard-cell transistors. No figure comes from a model, since none exists yet. Nominal devices unless the row says mismatch.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| full_scale (uA) | 24.735 to 26.265 | 25.559 | 25.419 | 25.674 | linearity, nominal |
-| dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.378 | 0.407 | 0.354 | linearity |
-| inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.487 | 0.524 | 0.458 | linearity |
-| inl_stretch (LSB, stretch goal) | 0.5 | 0.487 | **0.524, missed** | 0.458 | linearity |
-| compliance (LSB) | 0.5 | | 0.0049 | | compliance |
-| ageing_full_scale (LSB) | 0.5 | 0.027 | | | ageing |
-| ageing_mid_code (LSB) | 0.5 | 0.013 | | | ageing |
+| full_scale (uA) | 24.735 to 26.265 | 25.546 | 25.413 | 25.646 | linearity, nominal |
+| dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.219 | 0.234 | 0.206 | linearity |
+| inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.255 | 0.273 | 0.240 | linearity |
+| inl_stretch (LSB, stretch goal) | 0.5 | 0.255 | 0.273 | 0.240 | linearity |
+| compliance (LSB) | 0.5 | | 0.0058 | | compliance |
+| ageing_full_scale (LSB) | 0.5 | 0.031 | | | ageing |
+| ageing_mid_code (LSB) | 0.5 | 0.014 | | | ageing |
 | power (uW) | 80 | 33.7 | | | power |
-| settling (us, stretch goal) | 2.0 | 0.048 | 0.053 | 0.048 | settling |
-| function_typical (LSB) | 0.25 | 0.0004 | | | function |
-| function (LSB) | 0.5 | 0.0004 | 0.0003 | 0.0008 | function |
-| function_full_scale (uA) | 24.735 to 26.265 | 25.559 | 25.419 | 25.674 | function |
+| settling (us, stretch goal) | 2.0 | 0.052 | 0.047 | 0.067 | settling |
+| function_typical (LSB) | 0.25 | 0.0005 | | | function |
+| function (LSB) | 0.5 | 0.0005 | 0.0001 | 0.0008 | function |
+| function_full_scale (uA) | 24.735 to 26.265 | 25.546 | 25.413 | 25.647 | function |
 
-The worst DNL and INL under mismatch fall on sample 6 at every corner; the INL stretch goal is missed at slow only, and stands in `signoff/pending`. With nominal devices the same bench gives DNL of 0.0016, 0.0014 and 0.0019 LSB and INL of 0.0013, 0.0011 and 0.0019 LSB at typical, slow and fast. Full scale is untrimmed: over the 30 mismatch samples of the same run it spans 23.81 to 26.75 uA, wider than the nominal row, which the specification judges on nominal devices. VSD1 of a diode unit and an array unit at full scale is 0.233 and 0.234 V at typical, 0.221 V for both at slow, and 0.238 and 0.239 V at fast (linearity bench, nominal). The ageing bench raises VSD1 of the array unit from 0.234 to 0.243 V.
+Every row with its corners is met, the stretch rows too. The worst DNL and INL under mismatch fall on sample 9 at every corner. With nominal devices the same bench gives DNL of 0.0029, 0.0019 and 0.0030 LSB and INL of 0.0025, 0.0018 and 0.0028 LSB at typical, slow and fast. One unit's σ(I)/I, taken from the segment currents of the 30 mismatch samples, is 1.1 to 1.2 % (`doc/unit_sizing.rst`).
 
-The slowest benches of the sign-off run are the linearity DC sweeps: 33 of them (a nominal one and 10 mismatch samples at each corner), each several minutes on one thread. The planted faults took 74 s.
+Full scale is untrimmed. Over the 30 mismatch samples it spans 23.96 to 26.75 uA, which includes the bench reference's own NMOS mirror. The DAC's own gain, iout at code 255 over the current drawn from the iref pin, is 25.477, 25.488 and 25.453 at typical, slow and fast with nominal devices (ideally 25.5), a gain error of −0.09, −0.05 and −0.19 %. Over the mismatch samples the gain error spans −0.46 to +0.69 %.
+
+VSD1 of a diode unit and an array unit at full scale is 0.233 V for both at typical, 0.221 V for both at slow, and 0.238 and 0.239 V at fast (linearity bench, nominal). The ageing bench raises VSD1 of the array unit from 0.233 to 0.243 V.
+
+The drawn array is 18,970 um² (`idac_array.area_um2` from `signoff run signoff/idac_array.toml`), 13 by 27 units of 12.6 by 3.45 um, with its own configuration of kind analog: DRC clean, LVS matched, and its segment row (each segment against sixteen units, nominal) below 1e-11 %. A picture is in `doc/idac_array.png`.
+
+The slowest benches of the sign-off run are the 33 linearity staircases (a nominal one and 10 mismatch samples at each corner), 90 to 142 s each with eight side by side; the function transients took about 60 s and the three planted faults 55 s in all. The array's own configuration took about 20 s.
+
+| Fault | Planted in | Caught by |
+|---|---|---|
+| segment_15_units, segment 8 one unit short | array map, so layout and netlist both lose it | function_typical (0.50 LSB against 0.25) |
+| mirror_replica_gate_vdd, the diode's replica switch gated off | `idac_mirror` schematic | compliance (299 LSB against 0.5) |
+| cascode_gate_vss, the unit's cascode gates on vss | `idac_unit` schematic | not caught, a listed miss: the patch reaches only the array's LVS, not its extraction |
+| unit_on_neighbour_line, one unit drawn onto the next segment's line | layout script | the array's LVS |
+
+The crossings of supply, temperature and passives (`make crossings`, outside CI) meet every limit on the extracted array. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 14.3 to 14.6 us after the reference starts, with an overshoot of the output to 76.6 uA at the slow corner while the cascode bias catches up (`doc/crossings.rst`).
 
 ## Use
 
@@ -56,26 +71,33 @@ Two commands do all the set-up on a fresh clone, given the tools of this machine
 
 | Command | What it does |
 |---|---|
-| `make` | builds the decoder and leaf netlists and runs the whole circuit at typical (the function bench), printing its figures |
+| `make` | builds the decoder, leaf netlists, array netlist and array layout, and runs the whole circuit at typical (the function bench), printing its figures |
 | `make test` | builds, then runs the unit tests with pytest (installed from PyPI when missing) |
 | `make signoff` | the whole sign-off, `signoff run signoff/idac.toml` |
+| `make rules` | the project's own LU.b check on the drawn layout, `layout/lub_check.py` |
+| `make plot` | the array picture `doc/idac_array.png` from its GDS |
+| `make crossings` | the shortest benches and a 1 ms power-up at the crossings, outside CI, about 10 minutes |
 
-`.ci/run` installs what CI needs, builds everything, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints the pending list.
+`.ci/run` installs what CI needs, builds everything, runs `make test` and `make rules`, prints the pending list and runs `signoff run` on every configuration in `signoff/`.
 
-The project needs `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. `signoff/idac_array.toml` signs off the drawn array alone and ends in SIGNOFF PASS; `signoff/idac.toml` ends in SIGNOFF OPEN through the rows of the register, model, logic bench and flow, which are not built yet, and the listed miss of the cascode-gate fault.
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics (idac_unit, idac_switch, idac_mirror, idac_bias) and their symbols. They were first placed by `cells/draw.py`, then saved by xschem, and are edited in xschem since |
-| `spice/idac_array.spice` | the unit array, typed out by `spice/gen_array.py` |
+| `cells/` | xschem leaf schematics (idac_unit, idac_switch, idac_mirror, idac_bias) and their symbols |
+| `layout/idac_array.map` | the array map, typed out by `layout/gen_map.py`; the layout script and the netlist generator both read it |
+| `layout/idac_array.tcl` | Magic script that draws the unit once and the array from the map, with dummies, ties, shields and labelled ports |
+| `layout/lub_check.py` | the project's own LU.b substrate-tie distance check, with `layout/rules.mk` |
+| `spice/idac_array.spice` | the unit array as a netlist, typed out by `spice/gen_array.py` from the map; LVS compares the layout with it |
 | `spice/idac_core.spice` | hand-written core: array, diode closure, bias and 19 steering cells |
 | `rtl/idac_decoder.sv` | decoder, synthesised by `synth/decoder.tcl` onto sg13g2_stdcell and written as SPICE by `synth/write_spice.py` |
 | `benches/` | ngspice decks, the bench fixture, the ageing command bench, and the code-sequence generator `benches/gen_codes.py` with its outputs |
 | `measure/` | DNL, INL, compliance, settling, function and ageing-shift measures, with tests in `tests/` |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review table and notes on design failures |
+| `crossings/` | the crossing corners, their make target and summary |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `doc/` | design review table, layout notes, crossings record and notes on design failures |
 
 ## Ageing law
 
