@@ -12,7 +12,7 @@
 .options method=gear trtol=40 klu
 
 .control
-save i(vmeas) i(vref) v(xcore.vswh) v(vdd) v(xcore.xarray.n1_mirror) v(xcore.cellm) v(xcore.xarray.n1_array) v(xcore.cell18)
+save i(vmeas) i(vref) v(vdd) v(xcore.xarray.n1_mirror) v(xcore.cellm) v(xcore.xarray.n1_array) v(xcore.cell18)
 
 * 256 windows to 5102 us, steps of 10 us at most, about 5,400 time points
 tran 10n 5102u 0 10u
