@@ -8,8 +8,10 @@ include cells/cells.mk
 include layout/layout.mk
 include layout/rules.mk
 include crossings/crossings.mk
+include doc/plots.mk
+include model/model.mk
 
-.PHONY: all build array run test signoff clean
+.PHONY: all build array run test signoff flow clean
 
 build: decoder cells array layout
 
@@ -28,6 +30,10 @@ test: build
 
 signoff: build
 	signoff run signoff/idac.toml
+
+# the kit's stock OpenROAD flow on the decoder and register, also the sign-off's flow bench
+flow: decoder
+	bash flow/run.sh
 
 clean:
 	rm -rf build

@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import NOMINAL_LSB, MeasureError  # noqa: E402
-from measure import ageing, table  # noqa: E402
+from measure import ageing, ngspice, table  # noqa: E402
 
 FIXTURE = "benches/ageing_fixture.spice"
 VSD1_PLUS = "vdd"
@@ -20,11 +19,6 @@ PREFIXES = ageing.PREFIXES
 STRESS_CODE = 128
 FULL_CODE = 255
 
-_LISTED = re.compile(r"^\s*\d+\s*:")
-_MODEL = re.compile(r"^\s*\d+\s*:\s*\.model\s", re.I)
-_FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|no such (vector|device|parameter|command)|"
-                      r"is not available|unable to open|could not find|is not a valid|undefined (parameter|subcircuit)|"
-                      r"unknown (subckt|device|model)", re.I)
 _FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -36,25 +30,8 @@ def _setting(name, default=None):
 
 
 def _simulate(folder, name, includes, commands):
-    deck = folder / f"{name}.cir"
-    log = folder / f"{name}.log"
     control = "\n".join(["set num_threads=1", *commands, "quit"])
-    deck.write_text(f"* ageing, {name}\n{includes}\n.control\n{control}\n.endc\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, errors="replace")
-    except OSError as error:
-        raise MeasureError(f"ngspice cannot be run: {error}") from None
-
-    # the expanded listing repeats four model cards for every device, tens of MB on the IP, so they are not kept
-    kept = [line for line in done.stdout.splitlines() if not _MODEL.match(line)]
-    log.write_text("\n".join(kept + list(dict.fromkeys(done.stderr.splitlines()))) + "\n")
-
-    lines = done.stdout.splitlines() + done.stderr.splitlines()
-    problems = [line.strip() for line in lines if not _LISTED.match(line) and _FAILURE.search(line)]
-    if problems or done.returncode:
-        reason = problems[0] if problems else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed on {deck.name}: {reason}; see {log}")
-    return done.stdout
+    return ngspice.run(folder, name, f"* ageing, {name}\n{includes}\n.control\n{control}\n.endc\n.end\n")
 
 
 def _figures(text, names):

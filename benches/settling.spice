@@ -1,7 +1,8 @@
 * settling: full-scale code step up at 20 us and down at 30 us
 .include "$ROOT/spice/idac_core.spice"
-.include "$ROOT/build/decoder/idac_decoder.spice"
-.include "$ROOT/benches/fixture.spice"
+.include "$ROOT/spice/idac_top.spice"
+.include "$ROOT/build/decoder/idac_logic.spice"
+.include "$ROOT/benches/fixture_top.spice"
 .include "$ROOT/benches/load.spice"
 .include "$ROOT/benches/settling_codes.spice"
 

@@ -46,7 +46,7 @@ The plan was reviewed before design by working concrete cases through it at the 
    * - With clk running at 50 MHz the 19 flip-flops draw about 33 uW.
      - minor
      - clk is a write strobe, power is measured with it idle, and the datasheet states energy per write.
-     - ``power`` bench. The register is not built yet.
+     - ``power`` bench, which prints the energy of three writes taken from its transient.
    * - A symmetric gate swing crosses near 0.42 V, where both steering switches are off.
      - minor
      - The low-swing driver pulls down hard and pulls up through a weak long device, so it falls fast and rises late.
@@ -69,8 +69,8 @@ The plan was reviewed before design by working concrete cases through it at the 
      - ``signoff/idac_array.toml`` (kind analog: DRC, LVS, extraction and its segment row), and the array's layout key in ``signoff/idac.toml``.
    * - The slack rows of the logic flow could pass with no constrained path, for example when the flow script sets no input or output delay on the code and on ports.
      - serious
-     - Not built yet. The port table must state the code setup and hold times, the flow script must set them as input delays and on[18:0] as output delays, and the flow rows must fail when no path is constrained.
-     - Pending rows flow_setup_slack and flow_hold_slack carry the rule until the register and the flow are built.
+     - The port table states the code setup and hold times. The flow's constraints set them as input delays of 15 ns (maximum) and 5 ns (minimum) against the 20 ns clk and put output delays on on[18:0]. The flow prints no slack when static timing reports no path from the code pins, from rst_n or to the on lines.
+     - ``flow`` bench (``flow/run.sh``, ``flow/report.py``) with its tests on reports without paths, rows flow_setup_slack and flow_hold_slack.
 
 First circuit
 -------------
@@ -129,8 +129,8 @@ Drawn array and logic plan
      - ``[[fault]] segment_15_units`` (build ``make array layout``), run after the layout key was set; ``ageing`` bench.
    * - With no timing on rst_n, a write just after reset release can leave a wrong code until the next write.
      - serious
-     - Belongs to the register, which is not built yet. The port table and the flow must give rst_n's release timing.
-     - Pending rows of the register and the flow.
+     - The port table gives rst_n's release 10 ns before a rising clk edge (recovery) and 5 ns after one (removal). The flow sets them as input delays on rst_n, so recovery and removal are timed, and the function bench releases rst_n 10 ns ahead of its first write.
+     - ``flow`` bench (19 recovery and 19 removal checks), ``function`` bench, and the reset test of the ``decoder`` bench.
    * - A code staircase at the function bench's rate of points saves only a fifth of the sweep's time.
      - moderate
      - The staircase reads each code at one breakpoint, with loose truncation error and steps of up to 10 us between edges, so it takes about 21 time points a code.

@@ -22,16 +22,43 @@ def function(currents):
     }
 
 
+def reset_error(rows, start, end, low):
+    """Worst departure from the code-0 current of the record's samples from start to the first write at end,
+    in nominal LSB, so the output must stay at code 0 while reset holds and after its release."""
+    if not start < end:
+        raise MeasureError(f"the reset check from {start:.6g} s to {end:.6g} s is empty")
+    held = [current for time, current in rows if start <= time < end]
+    if len(held) < sequence.MINIMUM_SAMPLES:
+        raise MeasureError(f"{len(held)} samples from {start:.6g} s to the first write at {end:.6g} s, "
+                           f"at least {sequence.MINIMUM_SAMPLES} needed")
+    return max(abs(current - low) for current in held) / NOMINAL_LSB
+
+
 def main(argv=None):
     parser = table.Parser(prog="measure.function", description="error of each code against the endpoint line (code, current in A)")
     parser.add_argument("file", nargs="?", default="function.txt")
     parser.add_argument("--schedule", metavar="TABLE",
                         help="code windows (code, start s, end s), which make the file a record of time and current")
+    parser.add_argument("--reset-from", metavar="SECONDS", type=float,
+                        help="the output must hold code 0 from this time up to the end of the first window, "
+                             "which is a reset window of code 0 and ends at the first write")
     args = parser.parse_args(argv)
-    rows = table.read(args.file, 2)
-    if args.schedule:
-        rows = sequence.readings(rows, sequence.schedule(args.schedule))
-    return function(table.codes(rows, args.file))
+    record = table.read(args.file, 2)
+    if args.reset_from is not None and not args.schedule:
+        raise MeasureError("--reset-from needs --schedule")
+    if not args.schedule:
+        return function(table.codes(record, args.file))
+
+    windows = sequence.schedule(args.schedule)
+    readings = sequence.readings(record, windows)
+    figures = function(table.codes(readings, args.file))
+    if args.reset_from is not None:
+        (code, low), first_write = readings[0], windows[0][2]
+        if code != 0:
+            raise MeasureError(f"the first window holds code {code}, not the reset's code 0")
+        figures["reset_error_lsb"] = reset_error(record, args.reset_from, first_write, low)
+        figures["worst_error_lsb"] = max(figures["worst_error_lsb"], figures["reset_error_lsb"])
+    return figures
 
 
 if __name__ == "__main__":

@@ -11,15 +11,16 @@ _spec = importlib.util.spec_from_file_location("gen_codes", ROOT / "benches" / "
 gen_codes = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(gen_codes)
 
-_SOURCE = re.compile(r"^vpin(\d) pin(\d) 0 pwl\((.*)\)$")
+_SOURCE = re.compile(r"^v(pin\d|clkpin|rstpin) (\w+) 0 pwl\((.*)\)$")
+SETUP = 5e-9
 
 
 def seconds(word):
     return float(word[:-1]) * 1e-6 if word.endswith("u") else float(word)
 
 
-def pins(text):
-    """{pin: [(time, level)]} from the PWL sources, level 1 for {vdd}."""
+def sources(text):
+    """{node: [(time, level)]} from the PWL sources, level 1 for {vdd}."""
     joined = re.sub(r"\n\+ ", " ", text)
     found = {}
     for line in joined.splitlines()[1:]:
@@ -28,7 +29,13 @@ def pins(text):
         assert match[1] == match[2]
         words = match[3].split()
         assert all(word in ("0", "{vdd}") for word in words[1::2])
-        found[int(match[1])] = [(seconds(time), int(level == "{vdd}")) for time, level in zip(words[::2], words[1::2])]
+        found[match[1]] = [(seconds(time), int(level == "{vdd}")) for time, level in zip(words[::2], words[1::2])]
+    return found
+
+
+def pins(text):
+    """{pin: [(time, level)]} of the code pins."""
+    found = {int(node[3:]): points for node, points in sources(text).items() if node.startswith("pin")}
     assert sorted(found) == list(range(8))
     return found
 
@@ -47,8 +54,13 @@ def code_at(sources, time):
 
 
 @pytest.fixture(scope="module")
-def function():
-    return pins(gen_codes.sources(gen_codes.function_schedule()))
+def function_text():
+    return gen_codes.outputs()["function_codes.spice"]
+
+
+@pytest.fixture(scope="module")
+def function(function_text):
+    return pins(function_text)
 
 
 @pytest.mark.parametrize("code", [1, 8, 144, 240, 255])
@@ -57,19 +69,26 @@ def test_pins_hold_the_code_at_its_window_middle(function, code):
     assert code_at(function, (window[1] + window[2]) / 2) == code
 
 
-def test_every_window_holds_its_code_from_just_after_its_edge(function):
-    for code, start, end in gen_codes.function_schedule():
-        assert code_at(function, start + 2 * EDGE) == code
-        assert code_at(function, end) == code
+def test_every_write_holds_its_code_from_the_setup_time_ahead_of_its_edge(function):
+    windows = gen_codes.function_schedule()
+    for code, start, end in windows[1:]:
+        assert code_at(function, start - SETUP + 2 * EDGE) == code
+        assert code_at(function, start + SETUP) == code
+        assert code_at(function, end - SETUP) == code
+    assert code_at(function, windows[-1][2]) == 255
 
 
-def test_pins_are_low_until_the_first_code(function):
-    first = gen_codes.function_schedule()[0][1]
-    for time in (0.0, 10e-6, first):
+def test_pins_are_low_until_the_reset_window_then_show_full_scale(function):
+    reset_start, first_write = gen_codes.function_schedule()[0][1:]
+    for time in (0.0, 10e-6, reset_start):
         assert code_at(function, time) == 0
+    for time in (reset_start + 2 * EDGE, first_write - SETUP):
+        assert code_at(function, time) == 255
 
 
 def test_edges_take_1_ns(function):
+    visited = [0, 255] + [code for code, _, _ in gen_codes.function_schedule()[1:]]
+    changes = sum(bin(earlier ^ later).count("1") for earlier, later in zip(visited, visited[1:]))
     edges = 0
     for points in function.values():
         for (start, low), (stop, high) in zip(points, points[1:]):
@@ -77,7 +96,23 @@ def test_edges_take_1_ns(function):
             if low != high:
                 edges += 1
                 assert stop - start == pytest.approx(EDGE, abs=1e-15)
-    assert edges == 38
+    assert edges == changes == 52
+
+
+def test_one_clk_pulse_of_10_ns_at_each_write(function_text):
+    points = sources(function_text)["clkpin"]
+    rising = [start for (start, low), (stop, high) in zip(points, points[1:]) if high > low]
+    falling = [start for (start, low), (stop, high) in zip(points, points[1:]) if high < low]
+    writes = [start for _, start, _ in gen_codes.function_schedule()[1:]]
+    assert rising == pytest.approx(writes, abs=1e-15)
+    assert [fall - rise for rise, fall in zip(rising, falling)] == pytest.approx([10e-9] * len(writes), abs=1e-15)
+    assert points[0] == (0.0, 0)
+
+
+def test_reset_is_released_10_ns_ahead_of_the_first_write(function_text):
+    first_write = gen_codes.function_schedule()[1][1]
+    assert sources(function_text)["rstpin"] == [(0.0, 0), pytest.approx((first_write - 10e-9, 0)),
+                                                 pytest.approx((first_write - 10e-9 + EDGE, 1))]
 
 
 def test_sequence_covers_every_bit_and_segment():
@@ -93,14 +128,24 @@ def test_windows_follow_one_another():
     assert all(earlier[2] == later[1] for earlier, later in zip(windows, windows[1:]))
 
 
-@pytest.mark.parametrize("time, code", [(10e-6, 0), (20e-6, 0), (25e-6, 255), (30e-6, 255), (35e-6, 0)])
+@pytest.mark.parametrize("time, code", [(10e-6, 0), (19.99e-6, 0), (20e-6, 255), (29.99e-6, 255), (30e-6, 0),
+                                        (35e-6, 0)])
 def test_settling_steps(time, code):
-    assert code_at(pins(gen_codes.sources(gen_codes.SETTLING)), time) == code
+    assert code_at(pins(gen_codes.outputs()["settling_codes.spice"]), time) == code
 
 
-def test_power_holds_full_scale():
-    sources = pins(gen_codes.sources(gen_codes.POWER))
-    assert all(points == [(0.0, 1)] for points in sources.values())
+def test_power_writes_full_scale_then_holds_clears_and_sets_it():
+    text = gen_codes.outputs()["power_codes.spice"]
+    points = sources(text)["clkpin"]
+    rising = [start for (start, low), (stop, high) in zip(points, points[1:]) if high > low]
+    assert rising == pytest.approx([1e-6, 20e-6, 25e-6, 30e-6], abs=1e-15)
+    for time, code in [(0.5e-6, 0), (10e-6, 255), (22e-6, 255), (27e-6, 0), (33e-6, 255)]:
+        assert code_at(pins(text), time) == code
+
+
+def test_a_written_schedule_needs_a_write():
+    with pytest.raises(ValueError):
+        gen_codes.writes([(0, 0.0, 1e-6)])
 
 
 @pytest.mark.parametrize("name", ["function_codes.spice", "function_schedule.txt", "settling_codes.spice", "power_codes.spice",

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError  # noqa: E402
-from measure.function import function  # noqa: E402
+from measure.function import function, main, reset_error  # noqa: E402
 
 LSB = 100e-9
 CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 192, 255)
@@ -56,3 +56,62 @@ def test_two_codes_are_too_few():
 def test_no_current_fails():
     with pytest.raises(MeasureError):
         function(sequence(gain=0.4))
+
+
+def reset_record(spike=0.0, at=25e-6, low=1e-9):
+    times = [20e-6 + index * 0.1e-6 for index in range(101)]
+    return [(time, low + (spike * LSB if abs(time - at) < 1e-12 else 0.0)) for time in times]
+
+
+@pytest.mark.parametrize("spike", [0.8, -0.8])
+def test_reset_error_is_the_worst_departure_from_code_0(spike):
+    assert reset_error(reset_record(spike), 20e-6, 30e-6, 1e-9) == pytest.approx(0.8)
+
+
+def test_reset_error_ignores_samples_after_the_first_write():
+    assert reset_error(reset_record(3.0, at=30e-6), 20e-6, 30e-6, 1e-9) == pytest.approx(0, abs=1e-12)
+    assert reset_error(reset_record(3.0, at=19.9e-6), 20e-6, 30e-6, 1e-9) == pytest.approx(0, abs=1e-12)
+
+
+def test_reset_error_is_in_nominal_lsb_against_the_reading():
+    assert reset_error(reset_record(), 20e-6, 30e-6, 1e-9 - 2 * LSB) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("start, end", [(30e-6, 30e-6), (29.5e-6, 30e-6), (40e-6, 50e-6)])
+def test_reset_error_without_samples_fails(start, end):
+    with pytest.raises(MeasureError):
+        reset_error(reset_record(), start, end, 1e-9)
+
+
+def written_record(tmp_path, reset_current):
+    """A record of a reset window of code 0 from 20 to 30 us, then codes 1, 128 and 255, 10 us each."""
+    windows = [(0, 20e-6, 30e-6), (1, 30e-6, 40e-6), (128, 40e-6, 50e-6), (255, 50e-6, 60e-6)]
+    rows = []
+    for index in range(401):
+        time = 20e-6 + index * 0.1e-6
+        code = next(code for code, start, end in windows if start <= time <= end)
+        current = reset_current if code == 0 and 24e-6 <= time < 26e-6 else code * LSB
+        rows.append(f"{time:.9g} {current:.9g}")
+    record = tmp_path / "function.txt"
+    record.write_text("\n".join(rows) + "\n")
+    schedule = tmp_path / "schedule.txt"
+    schedule.write_text("code start_s end_s\n" + "".join(f"{code} {start} {end}\n" for code, start, end in windows))
+    return record, schedule
+
+
+def test_reset_check_joins_the_worst_error(tmp_path):
+    record, schedule = written_record(tmp_path, 0.0)
+    figures = main([str(record), "--schedule", str(schedule), "--reset-from", "20e-6"])
+    assert figures["reset_error_lsb"] == pytest.approx(0, abs=1e-9)
+
+    # a register that passes its pins through for a while before the first write
+    record, schedule = written_record(tmp_path, 255 * LSB)
+    figures = main([str(record), "--schedule", str(schedule), "--reset-from", "20e-6"])
+    assert figures["reset_error_lsb"] == pytest.approx(255)
+    assert figures["worst_error_lsb"] == pytest.approx(255)
+
+
+def test_reset_check_needs_a_schedule(tmp_path):
+    record, _ = written_record(tmp_path, 0.0)
+    with pytest.raises(MeasureError):
+        main([str(record), "--reset-from", "20e-6"])

@@ -1,0 +1,5 @@
+module idac_logic (
+  input  logic clk,
+  output logic [18:0] on
+  assign on = ;
+endmodule

@@ -7,11 +7,12 @@ wurzel-idac is an 8-bit current-steering bias DAC for IHP SG13G2 on sg13_lv devi
                                                       ▼              ▼
                      idac_bias (bare copy, cascoded NMOS mirror,   idac_array (255 + 10 units, dummies)
                                 PMOS diode) ── vcas, vswh ──►        │ cell0..cell18
-  code[7:0] ► idac_decoder ► on[18:0] ► idac_switch x19 ─────────────┴──► iout
-                                                                     └──► vss (dump)
+                                                                     ▼
+  code[7:0] ► idac_decoder ► idac_register ► on[18:0] ─────────► idac_switch x19 ──► iout
+                             ▲ clk, rst_n                            └──► vss (dump)
 ```
 
-The register between decoder and switches is not built yet. The benches drive the decoder directly.
+The decoder and the 19-bit code register are synthesised together onto the kit's standard cells and simulated as their transistors in the transient benches (function, settling, power). The DC benches (linearity, compliance, ageing, model) hold one static code and drive the decoder alone, since the operating point of a flip-flop is undefined.
 
 ## Ports
 
@@ -20,12 +21,12 @@ The register between decoder and switches is not built yet. The benches drive th
 | vdd | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | vss | ground | |
 | iref | input | 1 uA drawn out of the pin by the chip's reference, pin at about vdd − 0.55 V |
-| code[7:0] | input | binary code, vdd logic levels; stable from 5 ns before to 5 ns after the rising clk edge that loads it (setup 5 ns, hold 5 ns) |
+| code[7:0] | input | binary code, vdd logic levels, stable from 5 ns before to 5 ns after the rising clk edge that loads it (setup 5 ns, hold 5 ns) |
 | clk | input | write strobe of the code register, rising edge active, toggled only to load a code, 50 MHz at most |
-| rst_n | input | asynchronous reset, active low, steers every cell to the dump |
+| rst_n | input | asynchronous reset, active low, clears the register so that every cell steers to the dump. Its release (rising edge) must come at least 10 ns before the rising clk edge of the next write (recovery) and at least 5 ns after a rising clk edge (removal) |
 | iout | output | code × 100 nA sourced into 0.2 to 0.6 V |
 
-clk and rst_n belong to the register, which is not built yet. When it is, its flow script must set the code setup and hold above as maximum and minimum input delays against a 20 ns clk (15 ns and 5 ns), set on[18:0] as output delays, and fail the slack rows when static timing reports no constrained path; the code register otherwise has no flip-flop-to-flip-flop path, and setup and hold slack would be met with nothing checked.
+The code register loads on the rising clk edge and is cleared by rst_n without clk. The flow times the port table against a 20 ns clk: code as input delays of 15 ns (maximum) and 5 ns (minimum), rst_n as 10 ns and 5 ns, so that recovery and removal are checked, and on[18:0] as output delays of 5 ns and 0 ns toward the steering cells. It fails the slack rows when static timing reports no path from the code pins, from rst_n or to the on lines.
 
 ## Results
 
@@ -77,6 +78,9 @@ Two commands do all the set-up on a fresh clone, given the tools of this machine
 | `make rules` | the project's own LU.b check on the drawn layout, `layout/lub_check.py` |
 | `make plot` | the array picture `doc/idac_array.png` from its GDS |
 | `make crossings` | the shortest benches and a 1 ms power-up at the crossings, outside CI, about 10 minutes |
+| `make flow` | the kit's stock OpenROAD flow on the decoder and register, as the sign-off's flow bench runs it, about a minute |
+| `make population` | ten transistor samples of the model bench at typical, then 10,000 drawn samples through the model, outside CI, about 12 minutes |
+| `make datasheet-plots` | the datasheet's plots from the last sign-off run in `build/signoff/idac` (installs matplotlib from PyPI when missing) |
 
 `.ci/run` installs what CI needs, builds everything, runs `make test` and `make rules`, prints the pending list and runs `signoff run` on every configuration in `signoff/`.
 
@@ -92,12 +96,15 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 | `layout/lub_check.py` | the project's own LU.b substrate-tie distance check, with `layout/rules.mk` |
 | `spice/idac_array.spice` | the unit array as a netlist, typed out by `spice/gen_array.py` from the map; LVS compares the layout with it |
 | `spice/idac_core.spice` | hand-written core: array, diode closure, bias and 19 steering cells |
-| `rtl/idac_decoder.sv` | decoder, synthesised by `synth/decoder.tcl` onto sg13g2_stdcell and written as SPICE by `synth/write_spice.py` |
-| `benches/` | ngspice decks, the bench fixture, the ageing command bench, and the code-sequence generator `benches/gen_codes.py` with its outputs |
+| `spice/idac_top.spice` | hand-written top: core with decoder and code register, and the estimated loads of the on lines |
+| `rtl/` | decoder, code register and their top `idac_logic`, synthesised by `synth/decoder.tcl` and `synth/logic.tcl` onto sg13g2_stdcell and written as SPICE by `synth/write_spice.py` |
+| `model/` | the real-number SystemVerilog model `idac_model.sv`, and the mismatch population run through it (`make population`) |
+| `flow/` | the OpenROAD flow script of the logic, its constraints and report reader |
+| `benches/` | ngspice decks, the bench fixtures, the ageing and model command benches, the decoder testbench, and the code-sequence generator `benches/gen_codes.py` with its outputs |
 | `measure/` | DNL, INL, compliance, settling, function and ageing-shift measures, with tests in `tests/` |
 | `crossings/` | the crossing corners, their make target and summary |
 | `signoff/` | the locked limits, the two configurations and the pending list |
-| `doc/` | design review table, layout notes, crossings record and notes on design failures |
+| `doc/` | datasheet with its plots and `doc/plots.py`, design review table, layout notes, crossings and population records, and notes on design failures |
 
 ## Ageing law
 
