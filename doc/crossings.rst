@@ -3,7 +3,7 @@ Corner crossings
 
 The locked corners pair slow transistors with the low supply and 0 C, and fast transistors with the high supply and 70 C, with the kit's passives on the same side as the transistors. The specification's ranges (supply 1.08 to 1.32 V, temperature 0 to 70 C) also allow the opposite pairings, and the passives can fall on the other side from the transistors. Each block's shortest testbench was run once at these crossings, outside CI, and the power-up testbench was also run at the three locked corners.
 
-Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The extraction holds the 702 devices and 9378 fF of wiring capacitance, and no resistance. The other blocks are simulated from their netlists as written by xschem, and the decoder as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. signoff still words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics.
+Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The extraction holds the 702 devices and 9378 fF of wiring capacitance, and no resistance. The other blocks are simulated from their netlists as written by xschem, and the decoder as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. These runs were made before the code register was added, so the power and settling figures here come from the decoder driving the switches directly, and the power-up testbench still holds code 255 on the decoder alone. They were not repeated with the register. signoff still words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics.
 
 Corners
 -------

@@ -18,7 +18,7 @@ Block diagram
   code[7:0] ► idac_decoder ► idac_register ► on[18:0] ─────────► idac_switch x19 ──► iout
                              ▲ clk, rst_n                            └──► vss (dump)
 
-The four most significant bits select 0 to 15 segments of 16 units through a thermometer code, and the four least significant bits switch binary weights of 1, 2, 4 and 8 units. Each of the 19 weights has a complementary pair of PMOS switches, one to iout and one to a dump at vss, driven between vss and a low supply vswh so that both switches are on during a transition.
+The four most significant bits select 0 to 15 segments of 16 units through a thermometer code, and the four least significant bits switch binary weights of 1, 2, 4 and 8 units. Each of the 19 weights has a complementary pair of PMOS switches, one to iout and one to a dump at vss. Their low-swing driver runs between vss and vswh, falls fast and rises late, so both switches are on during a transition and the cell node never collapses.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -74,7 +74,7 @@ Ports
      - write strobe, rising edge active, toggled only to load a code, 50 MHz at most
    * - rst_n
      - input
-     - asynchronous clear, active low; every cell steers to the dump while it is low
+     - asynchronous clear, active low. Every cell steers to the dump while it is low
    * - iout
      - output
      - code × 100 nA, sourced into 0.2 to 0.6 V
@@ -130,48 +130,213 @@ The three corners of every figure are typical (tt, 1.20 V, 37 °C), slow (ss, 1.
 Performance
 -----------
 
-FIGURES
+Every figure in the two tables below comes from one run, the whole sign-off ``signoff run signoff/idac.toml`` under ``.ci/run`` on a clean clone of the commit that added the register, model and flow (895 s on 8 cores). The unit array is simulated from its drawn layout as extracted by Magic, with wiring capacitance and no resistance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors from the Yosys netlist. signoff words every analog verdict as "met on the schematic", because those blocks are not drawn. The logic figures come from Icarus and from the routed layout of the OpenROAD flow. Nominal devices unless the row says mismatch. Every error is untrimmed.
+
+.. list-table:: Specification rows
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Bench, source
+   * - full-scale current (uA), nominal
+     - 24.735 to 26.265
+     - 25.546
+     - 25.413
+     - 25.646
+     - linearity, extracted array
+   * - worst DNL under mismatch (LSB), 10 samples a corner
+     - 0.6
+     - 0.219
+     - 0.234
+     - 0.206
+     - linearity, extracted array
+   * - worst INL under mismatch (LSB), 10 samples a corner
+     - 1.0 (0.5 stretch)
+     - 0.255
+     - 0.273
+     - 0.240
+     - linearity, extracted array
+   * - full-scale change after the ageing shift (LSB)
+     - 0.5
+     - 0.029
+     -
+     -
+     - ageing, extracted array
+   * - mid-code change after the ageing shift (LSB)
+     - 0.5
+     - 0.016
+     -
+     -
+     - ageing, extracted array
+   * - full-scale change, output 0.2 to 0.6 V (LSB)
+     - 0.5
+     -
+     - 0.0065
+     -
+     - compliance, extracted array
+   * - supply power at code 255, clk idle, reference included (uW)
+     - 80
+     - 33.7
+     -
+     -
+     - power, extracted array
+   * - full-scale step settled to 0.5 LSB, both directions (us, stretch)
+     - 2.0
+     - 0.057
+     - 0.053
+     - 0.067
+     - settling, extracted array
+   * - whole circuit, worst error against the endpoint line (LSB)
+     - 0.25 typical, 0.5 every corner
+     - 0.057
+     - 0.061
+     - 0.067
+     - function, extracted array
+   * - whole circuit, full-scale current (uA)
+     - 24.735 to 26.265
+     - 25.546
+     - 25.413
+     - 25.647
+     - function, extracted array
+   * - worst INL, model against transistors of the same sample (LSB), 5 samples
+     - 0.2
+     - 0.00037
+     -
+     -
+     - model, model and extracted array
+   * - failed checks of the logic testbench
+     - 0
+     - 0
+     -
+     -
+     - decoder, Icarus on the RTL
+   * - unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - decoder, Icarus on the RTL
+   * - worst setup slack (ns), slow and fast Liberty, 5 % derate
+     - 0 or more
+     - 4.451 (slow)
+     -
+     -
+     - flow, routed logic
+   * - worst hold slack (ns), slow and fast Liberty, 5 % derate
+     - 0 or more
+     - 0.273 (fast)
+     -
+     -
+     - flow, routed logic
+   * - routing and DRC violations
+     - 0
+     - 0
+     -
+     -
+     - flow, routed logic
+
+Every row and both stretch rows are met. The worst DNL and INL under mismatch fall on sample 9 at every corner. With nominal devices the linearity bench gives DNL of 0.0024, 0.0020 and 0.0027 LSB and INL of 0.0030, 0.0017 and 0.0022 LSB at typical, slow and fast. One unit's σ(I)/I, taken from the segment currents of the 30 mismatch samples, is 1.1 to 1.2 %.
+
+The worst error of the whole circuit comes from the reset window. The function bench holds rst_n low from power-up and shows full scale on the code pins from 20 us, 5 us after the reference starts. While the bias settles after the reference starts, the output of the dumped DAC moves by a few nanoamperes (0.15 LSB at 19.4 us, 0.057 LSB at 20.4 us at typical) and is back within 0.005 LSB of code 0 from about 22.5 us to the first write at 30 us. The written codes themselves lie within 0.001 LSB of the endpoint line.
+
+.. list-table:: Further figures
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - Bench, source
+   * - gain, iout at code 255 over the iref pin current (ideal 25.5), nominal
+     - 25.477
+     - 25.488
+     - 25.453
+     - linearity, extracted array
+   * - gain error, nominal (%)
+     - −0.09
+     - −0.05
+     - −0.19
+     - linearity, extracted array
+   * - gain error over the 30 mismatch samples (%)
+     - −0.46 to +0.69
+     -
+     -
+     - linearity, extracted array
+   * - source-drain voltage of a unit source at full scale, diode and array (V)
+     - 0.233, 0.233
+     - 0.221, 0.221
+     - 0.238, 0.239
+     - linearity, extracted array
+   * - energy of a write that keeps code 255 (pJ)
+     - 0.46
+     -
+     -
+     - power, extracted array
+   * - energy of a write from 255 to 0, and from 0 to 255 (pJ)
+     - 1.40, 1.31
+     -
+     -
+     - power, extracted array
+
+Full scale under mismatch spans 23.96 to 26.75 uA over the 30 samples, which includes the bench reference's own NMOS mirror. The DAC's own gain error is the figure to compare with the reference of the chip.
+
+The energy of a write is the supply charge above the steady current, from 0.5 us before the code pins move to 4 us after the clk edge, times vdd. It contains the decoder's toggling, the clk edge into 19 flip-flops, the on lines and the steering cells' drivers. Because clk is idle between writes, the supply power does not depend on how often the code is written, as long as writes are rare. At the 50 MHz limit a write that changes every line would add about 70 uW.
 
 Ageing
 ------
 
-AGEING
+The ageing law shifts the threshold of every MOS device of the decoder and core by its DC stress at mid-code (code 128), taken from one operating point at the typical corner. A PMOS device shifts by 15 mV × (|VGS| / 0.6 V)^3. An NMOS device shifts by 15 mV × (VDS / 0.6 V)^3 while it conducts (|ID| of 1 nA or more), and not at all otherwise. A positive shift raises |Vth| of both types. The ageing bench adds each shift to the device's threshold offset and measures codes 255 and 128 before and after in the same ngspice process. The bench reference, the load and the bench sources are not aged, and the register, which only holds the levels of the on lines, is not part of this DC bench.
+
+The shift reached 669 devices, at most 120 mV. Full scale moved by 0.029 LSB and mid-code by 0.016 LSB (limit 0.5 LSB each). The source-drain voltage of an array unit rose from 0.233 to 0.243 V because the PMOS diode of the cascode bias shifts by 16.2 mV and the cascodes by 3.9 mV. The diode units see the same rise, so the ratio holds. The largest shifts, up to 120 mV, fall on logic and driver devices with the full supply on their gates, which only switch.
 
 Area
 ----
 
-AREA
+The drawn unit array is 18,970 um² (``idac_array.area_um2`` from ``signoff run signoff/idac_array.toml``), 13 by 27 units of 12.6 by 3.45 um with its ring of dummies and vdd shields. It is DRC clean and matches its netlist in LVS. The routed logic has 84 cells (the 52 of the Yosys netlist, 26 buffers that the flow adds to repair hold on the on lines and 6 cells of the clock tree) on a core of 3,774 um² at 38 % utilisation, inside the flow's die of 97.7 by 97.7 um. The mirror, bias and 19 steering cells are not drawn yet, so the area of the whole IP is not known.
 
 Logic
 -----
 
-LOGIC
+The decoder and the code register are synthesised together by Yosys onto sg13g2_stdcell: 19 flip-flops (sg13g2_dfrbpq_1) with asynchronous clear, 12 buffers that delay the binary bits like the thermometer logic, and 21 gates, 1,179 um² of cells at the typical Liberty. The transient benches simulate this netlist as the kit's transistors. The routed netlist, with the flow's repair buffers and clock tree, is not simulated in ngspice.
+
+The flow bench runs the kit's stock OpenROAD flow on this netlist with the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, a 5 % derate and a 20 ns clk, and times the routed design with the code timing above as input and output delays. Each of the four timing reports holds 57 constrained paths: 19 from code to the flip-flops, 19 from rst_n to their clear pins (recovery in the setup report, removal in the hold report) and 19 from the flip-flops to the on lines. The worst setup slack is 4.451 ns at slow (code[7] to a flip-flop) and the worst hold slack 0.273 ns at fast (a flip-flop to on[5]). The detailed router ends with no violation.
+
+The logic testbench drives the RTL decoder and register into the model through every code three times (ascending, folded and in a fixed-seed shuffle), moves the code pins with clk idle, and asserts rst_n from power-up and in the middle of codes, with clk high and low. Its 2,746 checks of the on lines and the current find no failure and no unknown output. With the thermometer planted off by one it finds 2,450 failures.
 
 Real-number model
 -----------------
 
-MODEL
+``model/idac_model.sv`` is a real-number SystemVerilog model of the core. The current of a code is the code-0 current plus, for every on line, the line current at vref and that line's units times one unit's output conductance times (vout − vref). A line that is x or z prints a message and gives a current that is not a number. The model reads its parameters from a file and stops with an error when one is missing.
+
+The model bench measures the parameters from operating points of the decoder and core with the output forced to 0.4 V (each bit against code 0, each segment against the count below it, and code 255 at 0.2 and 0.6 V for the conductance), in the same ngspice process as the linearity staircase, so both see one mismatch draw. The model then runs through the RTL decoder at each code's output voltage from the staircase. Over the five samples at typical, the worst INL of the model and of the transistors differ by 0.00005 to 0.00037 LSB (limit 0.2 LSB), with worst INL from 0.091 to 0.166 LSB.
+
+With one unit taken out of segment 8 (the planted fault segment_15_units), the model's line current of that segment falls by 100 nA and its worst INL rises from 0.0022 to 0.5006 LSB and worst DNL from 0.0023 to 0.9989 LSB at typical with nominal devices, while it still agrees with the transistors within 0.0005 LSB (model bench run on a patched copy while designing).
+
+``make population`` runs ten transistor samples of the model bench at typical, takes one unit's spread from their line currents (σ(I)/I = 1.189 %), and runs 10,000 drawn samples through the model. Every drawn sample meets DNL 0.6 LSB, INL 1.0 LSB and the INL stretch goal of 0.5 LSB. The worst of them is 0.325 LSB of DNL and 0.437 LSB of INL. These yields come from the model, with parameters from transistor runs on the extracted array, and hold random unit mismatch only.
 
 Plots
 -----
 
 .. figure:: datasheet_transfer.png
 
-   PLOT_TRANSFER
+   Output current against code at typical with nominal devices (left), and DNL and INL of the ten mismatch samples at typical (thin) with the nominal (bold) and the limits (dashed). Linearity bench of the sign-off run, extracted array.
 
 .. figure:: datasheet_compliance.png
 
-   PLOT_COMPLIANCE
+   Change of the full-scale current as the output is forced from 0.2 to 0.6 V at the slow corner, referred to the lowest current, with the 0.5 LSB limit. Compliance bench of the sign-off run, extracted array.
 
 .. figure:: datasheet_step.png
 
-   PLOT_STEP
+   Full-scale step from code 0 to 255 and back, loaded by the NMOS diode and 1 pF, at the three corners, with the 0.5 LSB band around the final values in the insets. The switching glitch in the first few nanoseconds (−195 uA and +75 uA at its peaks) is clipped. Settling bench of the sign-off run, extracted array.
 
 .. figure:: idac_array.png
 
-   PLOT_LAYOUT
+   The drawn unit array, 13 by 27 units with the one-unit bit on the centre cell, drawn by ``layout/idac_array.tcl`` from the array map (``make plot``).
 
 What was not run
 ----------------
 
-NOT_RUN
+The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run in the transient benches or at the corner crossings. Noise was not simulated. The routed logic with its repair buffers was timed but not simulated in ngspice. The crossings of supply, temperature and passives (``make crossings``) were run before the register was added and meet every limit on the extracted array (power-up, power, settling and compliance), with a power-up overshoot to 76.6 uA at the slow corner while the cascode bias catches up.

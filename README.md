@@ -30,7 +30,7 @@ The code register loads on the rising clk edge and is cleared by rst_n without c
 
 ## Results
 
-Every figure below comes from one run, the whole sign-off `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (642 s on this machine's 8 cores, the whole of CI). The unit array is simulated from its drawn layout, extracted by Magic with wiring capacitance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder as the kit's standard-cell transistors. No figure comes from a model, since none exists yet. Nominal devices unless the row says mismatch.
+Every figure below comes from one run, the whole sign-off `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (895 s on this machine's 8 cores, the whole of CI). The unit array is simulated from its drawn layout, extracted by Magic with wiring capacitance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors. The model row compares the real-number model with the transistors of the same sample, the logic rows come from Icarus, and the flow rows from the logic's routed layout. Nominal devices unless the row says mismatch. The datasheet (`doc/datasheet.rst`) holds the same figures with their plots.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -38,33 +38,46 @@ Every figure below comes from one run, the whole sign-off `signoff run signoff/i
 | dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.219 | 0.234 | 0.206 | linearity |
 | inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.255 | 0.273 | 0.240 | linearity |
 | inl_stretch (LSB, stretch goal) | 0.5 | 0.255 | 0.273 | 0.240 | linearity |
-| compliance (LSB) | 0.5 | | 0.0058 | | compliance |
-| ageing_full_scale (LSB) | 0.5 | 0.031 | | | ageing |
-| ageing_mid_code (LSB) | 0.5 | 0.014 | | | ageing |
+| compliance (LSB) | 0.5 | | 0.0065 | | compliance |
+| ageing_full_scale (LSB) | 0.5 | 0.029 | | | ageing |
+| ageing_mid_code (LSB) | 0.5 | 0.016 | | | ageing |
 | power (uW) | 80 | 33.7 | | | power |
-| settling (us, stretch goal) | 2.0 | 0.052 | 0.047 | 0.067 | settling |
-| function_typical (LSB) | 0.25 | 0.0005 | | | function |
-| function (LSB) | 0.5 | 0.0005 | 0.0001 | 0.0008 | function |
+| settling (us, stretch goal) | 2.0 | 0.057 | 0.053 | 0.067 | settling |
+| function_typical (LSB) | 0.25 | 0.057 | | | function |
+| function (LSB) | 0.5 | 0.057 | 0.061 | 0.067 | function |
 | function_full_scale (uA) | 24.735 to 26.265 | 25.546 | 25.413 | 25.647 | function |
+| model_agreement (LSB, worst of 5 mismatch samples) | 0.2 | 0.00037 | | | model |
+| decoder_bench (failed checks) | 0 | 0 | | | decoder |
+| decoder_reset (unknown outputs) | 0 | 0 | | | decoder |
+| flow_setup_slack (ns) | 0 or more | 4.451 | | | flow, worst at the slow Liberty corner |
+| flow_hold_slack (ns) | 0 or more | 0.273 | | | flow, worst at the fast Liberty corner |
+| flow_violations | 0 | 0 | | | flow |
 
-Every row with its corners is met, the stretch rows too. The worst DNL and INL under mismatch fall on sample 9 at every corner. With nominal devices the same bench gives DNL of 0.0029, 0.0019 and 0.0030 LSB and INL of 0.0025, 0.0018 and 0.0028 LSB at typical, slow and fast. One unit's σ(I)/I, taken from the segment currents of the 30 mismatch samples, is 1.1 to 1.2 % (`doc/unit_sizing.rst`).
+Every row with its corners is met, the stretch rows too. The worst DNL and INL under mismatch fall on sample 9 at every corner. With nominal devices the same bench gives DNL of 0.0024, 0.0020 and 0.0027 LSB and INL of 0.0030, 0.0017 and 0.0022 LSB at typical, slow and fast. One unit's σ(I)/I, taken from the segment currents of the 30 mismatch samples, is 1.1 to 1.2 % (`doc/unit_sizing.rst`).
+
+The function bench holds rst_n low through power-up, releases it 10 ns ahead of the first write, and loads every code with one clk pulse. Its worst error comes from the reset window, in which the output of the dumped DAC moves by a few nanoamperes while the bias settles after the reference starts. The written codes lie within 0.0006 LSB of their endpoint line at every corner.
 
 Full scale is untrimmed. Over the 30 mismatch samples it spans 23.96 to 26.75 uA, which includes the bench reference's own NMOS mirror. The DAC's own gain, iout at code 255 over the current drawn from the iref pin, is 25.477, 25.488 and 25.453 at typical, slow and fast with nominal devices (ideally 25.5), a gain error of −0.09, −0.05 and −0.19 %. Over the mismatch samples the gain error spans −0.46 to +0.69 %.
 
 VSD1 of a diode unit and an array unit at full scale is 0.233 V for both at typical, 0.221 V for both at slow, and 0.238 and 0.239 V at fast (linearity bench, nominal). The ageing bench raises VSD1 of the array unit from 0.233 to 0.243 V.
 
-The drawn array is 18,970 um² (`idac_array.area_um2` from `signoff run signoff/idac_array.toml`), 13 by 27 units of 12.6 by 3.45 um, with its own configuration of kind analog: DRC clean, LVS matched, and its segment row (each segment against sixteen units, nominal) below 1e-11 %. A picture is in `doc/idac_array.png`.
+The power bench also prints the energy of one write: 0.46 pJ for a write that keeps code 255, and 1.40 and 1.31 pJ for writes from 255 to 0 and from 0 to 255 (typical).
 
-The slowest benches of the sign-off run are the 33 linearity staircases (a nominal one and 10 mismatch samples at each corner), 90 to 142 s each with eight side by side; the function transients took about 60 s and the three planted faults 55 s in all. The array's own configuration took about 20 s.
+The drawn array is 18,970 um² (`idac_array.area_um2` from `signoff run signoff/idac_array.toml`), 13 by 27 units of 12.6 by 3.45 um, with its own configuration of kind analog: DRC clean, LVS matched, and its segment row (each segment against sixteen units, nominal) below 1e-11 %. A picture is in `doc/idac_array.png`. The routed logic has 84 cells on a core of 3,774 um².
+
+The slowest benches of the sign-off run are the three function transients (174 to 190 s each with eight runs side by side), the five model samples (126 to 137 s) and the 33 linearity staircases (91 to 120 s). The spec group took 631 s, the four planted faults 188 s and the array's own configuration about 30 s.
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| segment_15_units, segment 8 one unit short | array map, so layout and netlist both lose it | function_typical (0.50 LSB against 0.25) |
+| segment_15_units, segment 8 one unit short | array map, so layout and netlist both lose it | function_typical (0.50 LSB against 0.25); the model's worst INL moves from 0.002 to 0.50 LSB with it (model bench at typical, nominal, on a patched copy while designing) |
 | mirror_replica_gate_vdd, the diode's replica switch gated off | `idac_mirror` schematic | compliance (299 LSB against 0.5) |
 | cascode_gate_vss, the unit's cascode gates on vss | `idac_unit` schematic | not caught, a listed miss: the patch reaches only the array's LVS, not its extraction |
 | unit_on_neighbour_line, one unit drawn onto the next segment's line | layout script | the array's LVS |
+| thermometer_off_by_one, one segment too many below code 240 | decoder RTL | decoder_bench (2,450 failed checks against 0) |
 
-The crossings of supply, temperature and passives (`make crossings`, outside CI) meet every limit on the extracted array. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 14.3 to 14.6 us after the reference starts, with an overshoot of the output to 76.6 uA at the slow corner while the cascode bias catches up (`doc/crossings.rst`).
+A population of 10,000 mismatch samples through the model, with one unit's spread taken from ten transistor samples of the model bench, meets every DNL and INL limit in every sample (`make population`, `doc/model_population.rst`).
+
+The crossings of supply, temperature and passives (`make crossings`, outside CI) meet every limit on the extracted array. They were run before the register was added. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 14.3 to 14.6 us after the reference starts, with an overshoot of the output to 76.6 uA at the slow corner while the cascode bias catches up (`doc/crossings.rst`).
 
 ## Use
 
@@ -84,7 +97,7 @@ Two commands do all the set-up on a fresh clone, given the tools of this machine
 
 `.ci/run` installs what CI needs, builds everything, runs `make test` and `make rules`, prints the pending list and runs `signoff run` on every configuration in `signoff/`.
 
-The project needs `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. `signoff/idac_array.toml` signs off the drawn array alone and ends in SIGNOFF PASS; `signoff/idac.toml` ends in SIGNOFF OPEN through the rows of the register, model, logic bench and flow, which are not built yet, and the listed miss of the cascode-gate fault.
+The project needs `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. `signoff/idac_array.toml` signs off the drawn array alone and ends in SIGNOFF PASS. `signoff/idac.toml` ends in SIGNOFF OPEN, open only through the listed miss of the cascode-gate fault.
 
 ## Layout of the sources
 
