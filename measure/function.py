@@ -2,27 +2,27 @@
 
 import sys
 
-from . import NOMINAL_LSB, MeasureError
+from . import NOMINAL_LSB, MeasureError, no_current
 from . import sequence, table
 
 
-def function(currents):
+def function(currents, nominal_lsb=NOMINAL_LSB):
     if len(currents) < 3:
         raise MeasureError(f"{len(currents)} codes, at least 3 needed")
     for end in (0, 255):
         if end not in currents:
             raise MeasureError(f"code {end} is missing")
     low, high = currents[0], currents[255]
-    table.require_current(low, high)
+    table.require_current(low, high, minimum=no_current(nominal_lsb))
 
-    errors = [(current - (low + code * (high - low) / 255)) / NOMINAL_LSB for code, current in currents.items()]
+    errors = [(current - (low + code * (high - low) / 255)) / nominal_lsb for code, current in currents.items()]
     return {
         "worst_error_lsb": max(map(abs, errors)),
         "full_scale_ua": high * 1e6,
     }
 
 
-def reset_error(rows, start, end, low):
+def reset_error(rows, start, end, low, nominal_lsb=NOMINAL_LSB):
     """Worst departure from the code-0 current of the record's samples from start to the first write at end,
     in nominal LSB, so the output must stay at code 0 while reset holds and after its release."""
     if not start < end:
@@ -31,7 +31,7 @@ def reset_error(rows, start, end, low):
     if len(held) < sequence.MINIMUM_SAMPLES:
         raise MeasureError(f"{len(held)} samples from {start:.6g} s to the first write at {end:.6g} s, "
                            f"at least {sequence.MINIMUM_SAMPLES} needed")
-    return max(abs(current - low) for current in held) / NOMINAL_LSB
+    return max(abs(current - low) for current in held) / nominal_lsb
 
 
 def main(argv=None):
@@ -42,21 +42,23 @@ def main(argv=None):
     parser.add_argument("--reset-from", metavar="SECONDS", type=float,
                         help="the output must hold code 0 from this time up to the end of the first window, "
                              "which is a reset window of code 0 and ends at the first write")
+    parser.add_range()
     args = parser.parse_args(argv)
+    lsb = table.lsb_of(args)
     record = table.read(args.file, 2)
     if args.reset_from is not None and not args.schedule:
         raise MeasureError("--reset-from needs --schedule")
     if not args.schedule:
-        return function(table.codes(record, args.file))
+        return function(table.codes(record, args.file), lsb)
 
     windows = sequence.schedule(args.schedule)
     readings = sequence.readings(record, windows)
-    figures = function(table.codes(readings, args.file))
+    figures = function(table.codes(readings, args.file), lsb)
     if args.reset_from is not None:
         (code, low), first_write = readings[0], windows[0][2]
         if code != 0:
             raise MeasureError(f"the first window holds code {code}, not the reset's code 0")
-        figures["reset_error_lsb"] = reset_error(record, args.reset_from, first_write, low)
+        figures["reset_error_lsb"] = reset_error(record, args.reset_from, first_write, low, lsb)
         figures["worst_error_lsb"] = max(figures["worst_error_lsb"], figures["reset_error_lsb"])
     return figures
 

@@ -3,10 +3,9 @@
 import math
 import sys
 
-from . import NO_CURRENT, NOMINAL_LSB, MeasureError
+from . import NOMINAL_LSB, MeasureError, no_current
 from . import table
 
-BAND = NOMINAL_LSB / 2
 TAIL = 0.1
 MINIMUM_SAMPLES = 10
 
@@ -22,8 +21,8 @@ def _final(samples, start, stop):
     return sum(tail) / len(tail)
 
 
-def settling(rows, steps):
-    """Worst settling time of the steps, in seconds."""
+def settling(rows, steps, nominal_lsb=NOMINAL_LSB):
+    """Worst settling time of the steps to half the range's nominal LSB, in seconds."""
     if not steps:
         raise MeasureError("no step given")
     if any(later <= earlier for earlier, later in zip(steps, steps[1:])):
@@ -49,10 +48,10 @@ def settling(rows, steps):
             continue
 
         move = abs(final - levels[-2])
-        if move < NO_CURRENT:
+        if move < no_current(nominal_lsb):
             raise MeasureError(f"no current: the step at {start:.4g} s moves {move * 1e6:.4g} uA, "
-                               f"below {NO_CURRENT * 1e6:.4g} uA")
-        outside = [time for time, current in samples if abs(current - final) > BAND]
+                               f"below {no_current(nominal_lsb) * 1e6:.4g} uA")
+        outside = [time for time, current in samples if abs(current - final) > nominal_lsb / 2]
         worst = max(worst, outside[-1] - start if outside else 0.0)
     return worst
 
@@ -65,13 +64,14 @@ def _time(text):
 
 
 def main(argv=None):
-    parser = table.Parser(prog="measure.settling", description="settling to 50 nA after each code step (time, current in A)")
+    parser = table.Parser(prog="measure.settling", description="settling to half an LSB after each code step (time, current in A)")
     parser.add_argument("file", nargs="?", default="settling.txt")
     parser.add_argument("--step", type=_time, action="append", default=[], metavar="T",
                         help="time of a code step in s, repeated in increasing order")
+    parser.add_range()
     args = parser.parse_args(argv)
     rows = table.read(args.file, 2)
-    return {"full_scale_settle_us": settling(rows, args.step) * 1e6}
+    return {"full_scale_settle_us": settling(rows, args.step, table.lsb_of(args)) * 1e6}
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import NO_CURRENT, MeasureError
+from . import NO_CURRENT, RANGES, MeasureError
 
 
 def locate(name):
@@ -80,15 +80,24 @@ def codes(rows, source="table"):
     return currents
 
 
-def require_current(low, high, what="I(255) - I(0)"):
-    if not high - low >= NO_CURRENT:
+def require_current(low, high, what="I(255) - I(0)", minimum=NO_CURRENT):
+    if not high - low >= minimum:
         raise MeasureError(f"no current: {what} is {(high - low) * 1e6:.4g} uA, "
-                           f"below {NO_CURRENT * 1e6:.4g} uA")
+                           f"below {minimum * 1e6:.4g} uA")
 
 
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise MeasureError(f"{self.prog}: {message}")
+
+    def add_range(self):
+        """--range ap or lfp, read back as the range's nominal LSB in A."""
+        self.add_argument("--range", choices=sorted(RANGES), default="ap",
+                          help="the DAC's range, which sets the nominal LSB (default ap)")
+
+
+def lsb_of(args):
+    return RANGES[args.range]
 
 
 def run(measure, argv=None, prog=None):

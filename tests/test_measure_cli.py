@@ -132,3 +132,52 @@ def test_settling_bad_steps(steps, tmp_path):
 
 def test_unknown_option(tmp_path):
     refused(run("linearity", write(tmp_path / "t.txt", transfer()), "--bogus"))
+
+
+# local-field-potential range: the same code at a tenth of the current, errors in its own 10 nA LSB
+def tenth(rows, columns=(1,)):
+    return [[value / 10 if index in columns else value for index, value in enumerate(row)] for row in rows]
+
+
+LFP = {
+    "linearity": lambda: tenth(transfer(high=-0.4)),
+    "function": lambda: tenth([[0, 0.0], [3, 3 * LSB], [64, 64 * LSB + 0.3 * LSB], [128, 128 * LSB], [255, 255 * LSB]]),
+    "compliance": lambda: tenth([[step / 100, FULL + (step - 10) * 0.15 * LSB / 60] for step in range(10, 71)]),
+    "settling": lambda: tenth(record()),
+}
+
+
+@pytest.mark.parametrize("module", LFP)
+def test_lfp_range_is_refused_as_no_current_in_the_ap_range(module, tmp_path):
+    refused(run(module, write(tmp_path / "t.txt", LFP[module]()), *GOOD[module][1]))
+    refused(run(module, write(tmp_path / "t.txt", LFP[module]()), *GOOD[module][1], "--range", "ap"))
+
+
+def test_lfp_linearity_in_endpoint_lsb(tmp_path):
+    found = figures(run("linearity", write(tmp_path / "t.txt", LFP["linearity"]()), "--range", "lfp"))
+    assert found == pytest.approx({"dnl_max_lsb": 0.4, "inl_max_lsb": 0.4, "full_scale_ua": 2.55})
+
+
+def test_lfp_function_error_in_its_nominal_lsb(tmp_path):
+    # 64 sits 3 nA high, 0.3 of the 10 nA LSB, not 0.03 of the action-potential one
+    found = figures(run("function", write(tmp_path / "t.txt", LFP["function"]()), "--range", "lfp"))
+    assert found["worst_error_lsb"] == pytest.approx(0.3, rel=1e-6)
+    assert found["full_scale_ua"] == pytest.approx(2.55)
+
+
+def test_lfp_compliance_in_its_nominal_lsb(tmp_path):
+    # 1 nA from 0.2 to 0.6 V is 0.1 of the 10 nA LSB
+    found = figures(run("compliance", write(tmp_path / "t.txt", LFP["compliance"]()), "--range", "lfp"))
+    assert found["full_scale_change_lsb"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_lfp_settling_to_half_its_lsb(tmp_path):
+    # an exponential of 100 ns from 2.55 uA reaches 5 nA after 0.1 us times ln(510)
+    found = figures(run("settling", write(tmp_path / "t.txt", LFP["settling"]()), "--step", "1e-6", "--range", "lfp"))
+    assert found["full_scale_settle_us"] == pytest.approx(0.1 * math.log(FULL / 10 / 5e-9), rel=0.02)
+
+
+@pytest.mark.parametrize("module", LFP)
+@pytest.mark.parametrize("value", ["nokit", "", "LFP"])
+def test_unknown_range(module, value, tmp_path):
+    refused(run(module, write(tmp_path / "t.txt", LFP[module]()), *GOOD[module][1], "--range", value))
