@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import NOMINAL_LSB, MeasureError  # noqa: E402
+from measure import NOMINAL_LSB, RANGES, MeasureError, no_current  # noqa: E402
 from measure import ageing, ngspice, table  # noqa: E402
 
 FIXTURE = "benches/ageing_fixture.spice"
@@ -51,6 +51,10 @@ def _figures(text, names):
         raise MeasureError(f"not a number among {found}") from None
 
 
+def _range_command(name, vdd):
+    return f"alter vlfppin dc={vdd if name == 'lfp' else 0}"
+
+
 def _measure_commands(code, suffix, vsd1=None):
     commands = [f"alter vcode dc={code}", "op", f"let current_{code}_{suffix} = i(vmeas)"]
     printed = [f"current_{code}_{suffix}"]
@@ -58,6 +62,21 @@ def _measure_commands(code, suffix, vsd1=None):
         commands.append(f"let vsd1_{suffix} = v({vsd1[0]}) - v({vsd1[1]})")
         printed.append(f"vsd1_{suffix}")
     return commands + ["print " + " ".join(printed)], printed
+
+
+def _stress(folder, includes, chosen, history, vdd):
+    log = _simulate(folder, f"ageing_stress_{history}", includes,
+                    [_range_command(history, vdd), f"alter vcode dc={STRESS_CODE}", "op", *ageing.print_lines(chosen)])
+    return ageing.shifts(chosen, ageing.operating_point(log))
+
+
+def worst_history(figures, name):
+    """The larger of a figure's two histories, stressed in the action-potential and in the lfp range."""
+    return max(figures[name.format(history=history)] for history in RANGES)
+
+
+def _shift(values, code, tag):
+    return abs(values[f"current_{code}_{tag}_after"] - values[f"current_{code}_{tag}_before"])
 
 
 def main(argv=None):
@@ -68,6 +87,10 @@ def main(argv=None):
         raise MeasureError("the nodes of VSD1 are not set (VSD1_PLUS, VSD1_MINUS)")
 
     folder = Path(_setting("SIGNOFF_DIR")).resolve()
+    try:
+        vdd = float(_setting("SIGNOFF_VDD"))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
     # the decoder's standard cells come from the kit, as signoff gives them to a deck
     cells = Path(_setting("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     paths = [Path(_setting("SIGNOFF_HEADER")), Path(_setting("SIGNOFF_NETLIST")), cells, fixture]
@@ -80,32 +103,50 @@ def main(argv=None):
     listing = _simulate(folder, "ageing_listing", includes, ["listing e"])
     chosen = ageing.devices(listing, PREFIXES)
 
-    # stress at mid-code
-    stress = _simulate(folder, "ageing_stress", includes,
-                       [f"alter vcode dc={STRESS_CODE}", "op", *ageing.print_lines(chosen)])
-    found = ageing.shifts(chosen, ageing.operating_point(stress))
-    (folder / "shifts.txt").write_text(ageing.shift_table(found))
+    # two histories, stressed at mid-code in each range
+    histories = {history: _stress(folder, includes, chosen, history, vdd) for history in RANGES}
+    (folder / "shifts.txt").write_text(ageing.shift_table(histories["ap"]))
+    (folder / "lfp_shifts.txt").write_text(ageing.shift_table(histories["lfp"]))
 
-    # before and after in one process
-    commands, names = [], []
-    for suffix in ("before", "after"):
-        if suffix == "after":
-            commands += ageing.alter_lines(found)
-        codes = [0, FULL_CODE, STRESS_CODE] if suffix == "before" else [FULL_CODE, STRESS_CODE]
-        for code in codes:
-            more, printed = _measure_commands(code, suffix, vsd1 if code == FULL_CODE else None)
-            commands += more
-            names += printed
-    values = _figures(_simulate(folder, "ageing_measure", includes, commands), names)
+    # before and after in one process for each history: the action-potential history is read in both ranges,
+    # the local-field-potential history in its own
+    values = {}
+    for history, found in histories.items():
+        commands, names = [], []
+        read = ["ap", "lfp"] if history == "ap" else ["lfp"]
+        for suffix in ("before", "after"):
+            if suffix == "after":
+                commands += ageing.alter_lines(found)
+            for name in read:
+                commands.append(_range_command(name, vdd))
+                codes = [0, FULL_CODE, STRESS_CODE] if suffix == "before" else [FULL_CODE, STRESS_CODE]
+                for code in codes:
+                    tag = suffix if name == "ap" else f"lfp_{history}_{suffix}"
+                    more, printed = _measure_commands(code, tag, vsd1 if code == FULL_CODE and name == "ap" else None)
+                    commands += more
+                    names += printed
+        values |= _figures(_simulate(folder, f"ageing_measure{'' if history == 'ap' else '_lfp'}", includes, commands),
+                           names)
 
     table.require_current(values["current_0_before"], values[f"current_{FULL_CODE}_before"])
-    return {
+    lfp_lsb = RANGES["lfp"]
+    figures = {
         "full_scale_shift_lsb": abs(values[f"current_{FULL_CODE}_after"] - values[f"current_{FULL_CODE}_before"]) / NOMINAL_LSB,
         "mid_code_shift_lsb": abs(values[f"current_{STRESS_CODE}_after"] - values[f"current_{STRESS_CODE}_before"]) / NOMINAL_LSB,
         "vsd1_before_v": values["vsd1_before"],
         "vsd1_after_v": values["vsd1_after"],
-        **ageing.summary(found),
+        **ageing.summary(histories["ap"]),
     }
+    for history in RANGES:
+        tag = f"lfp_{history}"
+        table.require_current(values[f"current_0_{tag}_before"], values[f"current_{FULL_CODE}_{tag}_before"],
+                              "I(255) - I(0) in the lfp range", no_current(lfp_lsb))
+        figures[f"lfp_full_scale_shift_{history}_stress_lsb"] = _shift(values, FULL_CODE, tag) / lfp_lsb
+        figures[f"lfp_mid_code_shift_{history}_stress_lsb"] = _shift(values, STRESS_CODE, tag) / lfp_lsb
+    figures["lfp_full_scale_shift_lsb"] = worst_history(figures, "lfp_full_scale_shift_{history}_stress_lsb")
+    figures["lfp_mid_code_shift_lsb"] = worst_history(figures, "lfp_mid_code_shift_{history}_stress_lsb")
+    figures["lfp_stress_max_shift_mv"] = ageing.summary(histories["lfp"])["max_shift_mv"]
+    return figures
 
 
 if __name__ == "__main__":

@@ -6,4 +6,7 @@
 .include load.spice
 .include supply_dc.spice
 .include dc_code.spice
+
+* range, altered by the bench
+vlfppin lfppin 0 0
 .options klu

@@ -5,6 +5,9 @@
 .include "$ROOT/benches/supply_dc.spice"
 .include "$ROOT/benches/dc_code.spice"
 
+* action-potential range
+vlfppin lfppin 0 0
+
 .param code = 255
 .options klu
 

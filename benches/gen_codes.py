@@ -41,11 +41,36 @@ SETTLING = [(0, 0.0, 20e-6), (255, 20e-6, 30e-6), (0, 30e-6, 40e-6)]
 # that keeps the code, one that clears it and one that sets it again
 POWER = [(0, 0.0, 1e-6), (255, 1e-6, 20e-6), (255, 20e-6, 25e-6), (0, 25e-6, 30e-6), (255, 30e-6, 35e-6)]
 
+# local-field-potential range, lfp written with the code. vbp and vcas move on a range change, so the first
+# write of the range holds code 0 for 60 us before anything is read or stepped
+LFP = 1
+LFP_SETTLE = 60e-6
+
+# function: full scale in the action-potential range, then the range change with code 0, then the same codes
+# as the first range. the first two windows are not read
+LFP_FUNCTION_PRESET = (FUNCTION_RESET, FUNCTION_START, FUNCTION_START + 10e-6)
+
+# settling: the range set at 1 us, steps at 61 and 81 us, the settling bench's --step options
+LFP_SETTLING = [(0, 0.0, 1e-6), (0, 1e-6, 61e-6), (255, 61e-6, 81e-6), (0, 81e-6, 101e-6)]
+
+# power: full scale in the range written at 1 us, read with clk idle from 60 to 70 us
+LFP_POWER = [(0, 0.0, 1e-6), (255, 1e-6, 70e-6)]
+
 
 def function_schedule():
     writes = [(code, FUNCTION_START + index * FUNCTION_HOLD, FUNCTION_START + (index + 1) * FUNCTION_HOLD)
               for index, code in enumerate(FUNCTION_CODES)]
     return [(0, FUNCTION_RESET, FUNCTION_START), *writes]
+
+
+def lfp_function_windows():
+    """(code, start, end, range, read) of the range-change function bench."""
+    reset, first, change = LFP_FUNCTION_PRESET
+    windows = [(0, reset, first, 0, False), (255, first, change, 0, False), (0, change, change + LFP_SETTLE, LFP, True)]
+    for code in FUNCTION_CODES:
+        start = windows[-1][2]
+        windows.append((code, start, start + FUNCTION_HOLD, LFP, True))
+    return windows
 
 
 def linearity_schedule():
@@ -105,13 +130,29 @@ def reset(schedule, edge=EDGE):
     return [(0.0, 0), (release, 0), (release + edge, 1)]
 
 
-def writes(schedule, per_line=4, edge=EDGE, preset=None):
-    """Code pins, clk and rst_n of a bench with the register: each window after the first is one write."""
+def range_levels(schedule, ranges, edge=EDGE):
+    """(time, level) corners of the lfp pin, each window's range arriving with its code."""
+    if len(ranges) != len(schedule):
+        raise ValueError(f"{len(ranges)} ranges for {len(schedule)} windows")
+    if any(level not in (0, 1) for level in ranges):
+        raise ValueError(f"a range is 0 or 1, not {ranges}")
+    points = [(0.0, ranges[0])]
+    for (_, start, _), level in zip(schedule[1:], ranges[1:]):
+        if level != points[-1][1]:
+            points += [(start - SETUP, points[-1][1]), (start - SETUP + edge, level)]
+    return points
+
+
+def writes(schedule, per_line=4, edge=EDGE, preset=None, ranges=None):
+    """Code pins, lfp, clk and rst_n of a bench with the register: each window after the first is one write.
+    Every window is in the action-potential range unless ranges gives each window's lfp level."""
     if len(schedule) < 2:
         raise ValueError("a written schedule needs the reset window and one write at least")
     lines = [f"* {MARK}"]
     for pin in range(PINS):
         lines += pwl(f"vpin{pin}", f"pin{pin}", corners(schedule, pin, edge, SETUP, preset), per_line)
+    levels = range_levels(schedule, ranges or [0] * len(schedule), edge)
+    lines += pwl("vlfppin", "lfppin", levels, per_line) if len(levels) > 1 else ["vlfppin lfppin 0 0"]
     lines += pwl("vclkpin", "clkpin", clock(schedule, edge), per_line)
     lines += pwl("vrstpin", "rstpin", reset(schedule, edge), per_line)
     return "\n".join(lines) + "\n"
@@ -126,7 +167,14 @@ def schedule_table(schedule):
 def outputs():
     function = function_schedule()
     linearity = linearity_schedule()
+    lfp_function = lfp_function_windows()
+    written = [(code, start, end) for code, start, end, _, _ in lfp_function]
+    read = [(code, start, end) for code, start, end, _, chosen in lfp_function if chosen]
     return {
+        "lfp_function_codes.spice": writes(written, ranges=[level for _, _, _, level, _ in lfp_function]),
+        "lfp_function_schedule.txt": schedule_table(read),
+        "lfp_settling_codes.spice": writes(LFP_SETTLING, ranges=[0] + [LFP] * (len(LFP_SETTLING) - 1)),
+        "lfp_power_codes.spice": writes(LFP_POWER, ranges=[0, LFP]),
         "linearity_codes.spice": sources(linearity, edge=LINEARITY_EDGE),
         "linearity_schedule.txt": schedule_table(linearity),
         "function_codes.spice": writes(function, preset=FUNCTION_PRESET),

@@ -6,6 +6,9 @@
 .include "$ROOT/benches/supply_dc.spice"
 .include "$ROOT/benches/linearity_codes.spice"
 
+* action-potential range
+vlfppin lfppin 0 0
+
 * a dc sweep of the code needs gmin stepping from scratch at nearly every step, since the linearised switch
 * pair leaves a cell node no way out. in transient the node capacitances carry each step, and each code is
 * read at its window's end, so the truncation error may be loose there

@@ -1,4 +1,4 @@
-* code pins through 1 kohm
+* code and range pins through 1 kohm
 rc0 pin0 code0 1k
 rc1 pin1 code1 1k
 rc2 pin2 code2 1k
@@ -7,3 +7,4 @@ rc4 pin4 code4 1k
 rc5 pin5 code5 1k
 rc6 pin6 code6 1k
 rc7 pin7 code7 1k
+rlfp lfppin lfp 1k

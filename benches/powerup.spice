@@ -4,6 +4,9 @@
 .include "$ROOT/benches/fixture.spice"
 .include "$ROOT/benches/load.spice"
 
+* action-potential range
+vlfppin lfppin 0 0
+
 * supply ramp, reference from 1.2 ms
 vdd vdd 0 pwl(0 0 1m {vdd})
 iref vdd rin pwl(0 0 1.2m 0 1.201m 1u)

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -8,8 +9,15 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+
+_spec = importlib.util.spec_from_file_location("ageing_bench", ROOT / "benches" / "ageing.py")
+ageing_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ageing_bench)
 CASES = ROOT / "tests" / "cases" / "ageing"
-NAMES = ["full_scale_shift_lsb", "mid_code_shift_lsb", "vsd1_before_v", "vsd1_after_v", "devices_shifted", "max_shift_mv"]
+NAMES = ["full_scale_shift_lsb", "mid_code_shift_lsb", "vsd1_before_v", "vsd1_after_v", "devices_shifted", "max_shift_mv",
+         "lfp_full_scale_shift_ap_stress_lsb", "lfp_mid_code_shift_ap_stress_lsb", "lfp_full_scale_shift_lfp_stress_lsb",
+         "lfp_mid_code_shift_lfp_stress_lsb", "lfp_full_scale_shift_lsb", "lfp_mid_code_shift_lsb",
+         "lfp_stress_max_shift_mv"]
 DEVICES = {
     "n.xcore.xm1.nsg13_lv_pmos", "n.xcore.xm2.nsg13_lv_pmos", "n.xcore.xm3.nsg13_lv_pmos",
     "n.xcore.xm4.nsg13_lv_nmos", "n.xcore.xm5.nsg13_lv_nmos",
@@ -27,6 +35,7 @@ def bench(folder, **changes):
         "SIGNOFF_HEADER": str(CASES / "header.spice"),
         "SIGNOFF_NETLIST": str(CASES / "netlist.spice"),
         "SIGNOFF_CORNER": "typical",
+        "SIGNOFF_VDD": "1.2",
         "IDAC_AGEING_FIXTURE": str(CASES / "fixture.spice"),
         "IDAC_AGEING_VSD1_MINUS": "xcore.nd",
     }
@@ -47,7 +56,7 @@ def aged(tmp_path_factory):
     header = lines[0].split()
     shifts = {row[0]: dict(zip(header, row)) for row in (line.split() for line in lines[1:])}
 
-    log = (folder / "ageing_measure.log").read_text()
+    log = (folder / "ageing_measure.log").read_text() + (folder / "ageing_measure_lfp.log").read_text()
     currents = {name: float(value) for name, value in re.findall(r"(?m)^(current_\w+) = (\S+)$", log)}
     return figures, shifts, currents
 
@@ -102,7 +111,41 @@ def test_currents_fall_and_figures_match(aged):
     assert 2 < figures["full_scale_shift_lsb"] < 5
 
 
+def test_lfp_range_reads_a_tenth_in_its_own_lsb(aged):
+    # the stand-in's reference gives 10 nA a code with lfp high, and its fixed-bias xm3 adds the same 3 uA
+    figures, _, currents = aged
+    assert currents["current_255_lfp_ap_before"] - currents["current_0_lfp_ap_before"] == pytest.approx(2.55e-6, rel=0.1)
+    assert currents["current_255_before"] - currents["current_0_before"] == pytest.approx(25.5e-6, rel=0.1)
+    for history in ("ap", "lfp"):
+        assert figures[f"lfp_full_scale_shift_{history}_stress_lsb"] == pytest.approx(
+            (currents[f"current_255_lfp_{history}_before"] - currents[f"current_255_lfp_{history}_after"]) / 10e-9, rel=1e-5)
+        assert figures[f"lfp_mid_code_shift_{history}_stress_lsb"] == pytest.approx(
+            (currents[f"current_128_lfp_{history}_before"] - currents[f"current_128_lfp_{history}_after"]) / 10e-9, rel=1e-5)
+    # xm3 loses about 0.33 uA in either history, some 33 of the 10 nA LSB
+    assert 25 < figures["lfp_full_scale_shift_lsb"] < 45
+
+
+def test_lfp_history_is_stressed_in_its_own_range(aged, tmp_path_factory):
+    # with a tenth of the reference the diode xm1 sits at a lower VSG, so it shifts less than in the other history
+    figures, shifts, _ = aged
+    folder = next(path for path in tmp_path_factory.getbasetemp().iterdir() if path.name.startswith("ageing"))
+    lines = (folder / "lfp_shifts.txt").read_text().splitlines()
+    lfp = {row[0]: dict(zip(lines[0].split(), row)) for row in (line.split() for line in lines[1:])}
+    diode = "n.xcore.xm1.nsg13_lv_pmos"
+    assert 0 < float(lfp[diode]["shift_mv"]) < 0.8 * float(shifts[diode]["shift_mv"])
+    assert figures["lfp_full_scale_shift_lsb"] == max(figures["lfp_full_scale_shift_ap_stress_lsb"],
+                                                      figures["lfp_full_scale_shift_lfp_stress_lsb"])
+
+
+@pytest.mark.parametrize("ap, lfp", [(1.5, 0.5), (0.5, 1.5)])
+def test_worst_history_in_both_orders(ap, lfp):
+    figures = {"lfp_full_scale_shift_ap_stress_lsb": ap, "lfp_full_scale_shift_lfp_stress_lsb": lfp}
+    assert ageing_bench.worst_history(figures, "lfp_full_scale_shift_{history}_stress_lsb") == 1.5
+
+
 @pytest.mark.parametrize("changes", [
+    {"SIGNOFF_VDD": ""},
+    {"SIGNOFF_VDD": "nokit"},
     {"IDAC_AGEING_VSD1_MINUS": ""},
     {"IDAC_AGEING_VSD1_MINUS": "xcore.nowhere"},
     {"IDAC_AGEING_FIXTURE": str(CASES / "none.spice")},

@@ -11,7 +11,8 @@ _spec = importlib.util.spec_from_file_location("gen_codes", ROOT / "benches" / "
 gen_codes = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(gen_codes)
 
-_SOURCE = re.compile(r"^v(pin\d|clkpin|rstpin) (\w+) 0 pwl\((.*)\)$")
+_SOURCE = re.compile(r"^v(pin\d|lfppin|clkpin|rstpin) (\w+) 0 pwl\((.*)\)$")
+_STEADY = re.compile(r"^v(lfppin) (\w+) 0 0$")
 SETUP = 5e-9
 
 
@@ -24,6 +25,11 @@ def sources(text):
     joined = re.sub(r"\n\+ ", " ", text)
     found = {}
     for line in joined.splitlines()[1:]:
+        steady = _STEADY.match(line)
+        if steady:
+            assert steady[1] == steady[2]
+            found[steady[1]] = [(0.0, 0)]
+            continue
         match = _SOURCE.match(line)
         assert match, line
         assert match[1] == match[2]
@@ -149,7 +155,8 @@ def test_a_written_schedule_needs_a_write():
 
 
 @pytest.mark.parametrize("name", ["function_codes.spice", "function_schedule.txt", "settling_codes.spice", "power_codes.spice",
-                                  "linearity_codes.spice", "linearity_schedule.txt"])
+                                  "linearity_codes.spice", "linearity_schedule.txt", "lfp_function_codes.spice",
+                                  "lfp_function_schedule.txt", "lfp_settling_codes.spice", "lfp_power_codes.spice"])
 def test_committed_outputs_match_the_generator(name):
     text = (ROOT / "benches" / name).read_text()
     assert text == gen_codes.outputs()[name]
@@ -196,3 +203,70 @@ def test_linearity_edges_take_10_ns(linearity):
         for (start, low), (stop, high) in zip(points, points[1:]):
             if low != high:
                 assert stop - start == pytest.approx(10e-9, abs=1e-15)
+
+
+# the lfp pin
+
+@pytest.mark.parametrize("name", ["function_codes.spice", "settling_codes.spice", "power_codes.spice"])
+def test_action_potential_benches_hold_lfp_low(name):
+    assert sources(gen_codes.outputs()[name])["lfppin"] == [(0.0, 0)]
+
+
+def with_pins(text):
+    """The code pins by number beside the other sources by node."""
+    return {**sources(text), **pins(text)}
+
+
+@pytest.fixture(scope="module")
+def lfp_function():
+    return with_pins(gen_codes.outputs()["lfp_function_codes.spice"])
+
+
+def test_lfp_function_writes_full_scale_then_changes_range_with_code_0(lfp_function):
+    reset, first, change = gen_codes.LFP_FUNCTION_PRESET
+    lfp = lfp_function["lfppin"]
+    assert level(lfp, first + SETUP) == 0
+    assert code_at(lfp_function, first + SETUP) == 255
+    assert level(lfp, change - SETUP - EDGE / 2) == 0
+    assert level(lfp, change - SETUP + 2 * EDGE) == 1
+    assert code_at(lfp_function, change + SETUP) == 0
+    assert lfp[-1] == (pytest.approx(change - SETUP + EDGE), 1)
+
+
+def test_lfp_function_reads_every_bit_and_segment_in_the_range(lfp_function):
+    windows = gen_codes.lfp_function_windows()
+    read = [window for window in windows if window[4]]
+    assert [code for code, *_ in read] == [0, *gen_codes.FUNCTION_CODES]
+    assert all(window[3] == 1 for window in read)
+    assert [window[3] for window in windows if not window[4]] == [0, 0]
+    assert read[0][2] - read[0][1] == pytest.approx(60e-6)
+    for code, start, end, _, _ in read[1:]:
+        assert code_at(lfp_function, (start + end) / 2) == code
+
+
+def test_lfp_function_schedule_lists_only_the_read_windows():
+    rows = [line.split() for line in (ROOT / "benches" / "lfp_function_schedule.txt").read_text().splitlines()[2:]]
+    read = [(code, start, end) for code, start, end, _, chosen in gen_codes.lfp_function_windows() if chosen]
+    assert [(int(code), float(start), float(end)) for code, start, end in rows] == \
+        [(code, pytest.approx(start), pytest.approx(end)) for code, start, end in read]
+
+
+@pytest.mark.parametrize("time, code, lfp", [(0.5e-6, 0, 0), (30e-6, 0, 1), (70e-6, 255, 1), (90e-6, 0, 1)])
+def test_lfp_settling_steps_in_the_range(time, code, lfp):
+    found = with_pins(gen_codes.outputs()["lfp_settling_codes.spice"])
+    assert code_at(found, time) == code
+    assert level(found["lfppin"], time) == lfp
+
+
+def test_lfp_power_writes_full_scale_in_the_range_once():
+    found = with_pins(gen_codes.outputs()["lfp_power_codes.spice"])
+    rising = [start for (start, low), (stop, high) in zip(found["clkpin"], found["clkpin"][1:]) if high > low]
+    assert rising == pytest.approx([1e-6], abs=1e-15)
+    assert code_at(found, 50e-6) == 255
+    assert level(found["lfppin"], 50e-6) == 1
+
+
+@pytest.mark.parametrize("ranges", [[0], [0, 1, 1], [0, 2], [0, -1]])
+def test_bad_ranges_are_refused(ranges):
+    with pytest.raises(ValueError):
+        gen_codes.writes([(0, 0.0, 1e-6), (255, 1e-6, 2e-6)], ranges=ranges)
