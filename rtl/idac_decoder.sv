@@ -1,6 +1,8 @@
 module idac_decoder (
   input  logic [7:0]  code,
-  output logic [18:0] on
+  input  logic        lfp,
+  output logic [18:0] on,
+  output logic        lfp_on
 );
 
   // thermometer segments
@@ -17,5 +19,8 @@ module idac_decoder (
     sg13g2_buf_1 delay1 (.A(delayed[0]), .X(delayed[1]));
     sg13g2_buf_1 drive (.A(delayed[1]), .X(on[i]));
   end
+
+  // range
+  assign lfp_on = lfp;
 
 endmodule

@@ -10,8 +10,9 @@ yosys abc -liberty $liberty
 yosys opt_clean -purge
 
 # ties and port feedthroughs
-# insbuf puts a kit buffer on on[11], which is code[7] itself and would
-# otherwise short an input port to an output port in the netlist.
+# insbuf puts a kit buffer on on[11] and lfp_on, which are code[7] and lfp
+# themselves and would otherwise short an input port to an output port in the
+# netlist.
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys insbuf -buf sg13g2_buf_1 A X
 yosys check -assert
