@@ -61,7 +61,7 @@ python3 "$root/flow/report.py" \
   --setup slow="$work/timing/setup.slow.json" --setup fast="$work/timing/setup.fast.json" \
   --hold slow="$work/timing/hold.slow.json" --hold fast="$work/timing/hold.fast.json" \
   --drc "$reports/5_route_drc.rpt" --route-log "$route_log" \
-  --start code --start rst_n --end on 2> "$logs/report.log" || status=$?
+  --start code --start lfp --start rst_n --end on --end lfp_on 2> "$logs/report.log" || status=$?
 cat "$logs/report.log" >&2
 echo "flow took $(( $(date +%s) - start )) s" >&2
 exit "$status"
