@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 iref vbp 0 1u
 
 xarray vdd 0 vbp vcas cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14
-+ cell15 cell16 cell17 cell18 cellm idac_array
++ cell15 cell16 cell17 cell18 cellm celll idac_array
 xmirror cellm vbp vdd 0 idac_mirror
 xbias vbp vcas vswh vdd 0 idac_bias
 
@@ -33,6 +33,7 @@ vm15 cell15 hold 0
 vm16 cell16 hold 0
 vm17 cell17 hold 0
 vm18 cell18 hold 0
+vml celll hold 0
 
 .control
 op
@@ -46,8 +47,12 @@ foreach k 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
     let worst = error
   end
 end
+
+* the LFP line against ninety of the same unit
+let lfp_line_error_pct = abs(i(vml) / (90 * unit) - 1) * 100
+
 let unit_na = unit * 1e9
 let segment_error_pct = worst
-print unit_na segment_error_pct
+print unit_na segment_error_pct lfp_line_error_pct
 .endc
 .end

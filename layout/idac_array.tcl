@@ -57,7 +57,7 @@ proc read_map {path} {
     if {[catch {open $path} handle]} {fail "cannot read $path"}
     set text [read $handle]
     close $handle
-    set known {d b0 b1 b2 b3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 m}
+    set known {d b0 b1 b2 b3 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 m l}
     set rows {}
     foreach line [split $text "\n"] {
         set line [string trim [lindex [split $line "#"] 0]]
@@ -82,12 +82,13 @@ proc read_map {path} {
     return $rows
 }
 
-# cell line of a map token: cell0 to cell18, then cellm; -1 for a dummy
+# cell line of a map token: cell0 to cell18, then cellm and celll; -1 for a dummy
 proc line_index {token} {
     switch -regexp -matchvar match -- $token {
         {^b([0-3])$} {return [lindex $match 1]}
         {^s([0-9]+)$} {return [expr {3 + [lindex $match 1]}]}
         {^m$} {return 19}
+        {^l$} {return 20}
     }
     return -1
 }
@@ -138,13 +139,14 @@ foreach {name cell} [list source $source_cell cascode $cascode_cell] {
     }
 }
 
-# unit pitch: the lines cell0 to cell18 take slots 0 to 18, and cellm takes
-# slot 20 between two vdd shield tracks
-set track_pitch 0.54
+# unit pitch: the lines cell0 to cell18 take slots 0 to 18, cellm slot 20 and
+# celll slot 22, each between two vdd shield tracks
+set track_pitch 0.5
 set track_width 0.24
-set tracks 22
+set tracks 24
 set mirror_slot 20
-set shield_slots {19 21}
+set lfp_slot 22
+set shield_slots {19 21 23}
 set bus_pitch 0.6
 set rail 0.3
 set device_gap 0.6
@@ -207,9 +209,10 @@ set shield_via_high [expr {min($under_high - 0.1, [lindex $at(source,pdiffc) 3] 
 if {$shield_via_high < $shield_via_low} {fail "no room for the metal2 shield's via on the source"}
 set shield_via_y [snap [expr {($shield_via_low + $shield_via_high) / 2.0}]]
 
-# the mirror's track lies 0.42 um right of the drain and every other line's track
-# left of it, so no other line's stub passes under cellm and no via2 meets a via3.
-# On a narrow unit the first tracks of a column lie over the column to its left.
+# the mirror's track lies 0.42 um right of the drain, the LFP line's two slots
+# further, and every other line's track left of the drain, so no stub of cell0 to
+# cell18 passes under cellm or celll and no via2 meets a via3. On a narrow unit
+# the first tracks of a column lie over the column to its left.
 set first_track [snap [expr {$drain_x + 0.42 - $mirror_slot * $track_pitch}]]
 
 puts "idac_array.tcl: source w $w1 l $l1, cascode w $w2 l $l2, unit $unit_width x $unit_height um"
@@ -262,6 +265,7 @@ set strap_x(vbp) -3.9
 set strap_x(vcas) -4.8
 set bus_y [expr {$height + $well_margin + $ring_gap + $ring_width + 1.15}]
 set mirror_bus_y [expr {-$well_margin - $ring_gap - $ring_width - 1.15}]
+set lfp_bus_y [expr {$mirror_bus_y - $bus_pitch}]
 
 load idac_array -silent
 
@@ -277,7 +281,9 @@ for {set row 0} {$row < $row_count} {incr row} {
         if {$line >= 0} {
             via via1 [expr {$x + $source_gate_x}] [expr {$y + $source_gate_y}] metal1
             via via1 [expr {$x + $cascode_gate_x}] [expr {$y + $cascode_gate_y}] metal1
-            set slot [expr {$line == 19 ? $mirror_slot : $line}]
+            set slot $line
+            if {$line == 19} {set slot $mirror_slot}
+            if {$line == 20} {set slot $lfp_slot}
             set track_x [expr {$x + $first_track + $slot * $track_pitch}]
             # drain up to the metal3 stub in the shield's channel, then up to the line
             via via1 [expr {$x + $drain_x}] [expr {$y + $stub_y}] metal1
@@ -365,15 +371,21 @@ for {set line 0} {$line < 19} {incr line} {
     }
 }
 
-# cellm runs down to its own bus below the array, so that it crosses no other
-# line's bus, and between vdd tracks tied to the metal3 shield in every row
-set left [expr {$unit_width + $first_track + $mirror_slot * $track_pitch}]
-set right [expr {($columns - 2) * $unit_width + $first_track + $mirror_slot * $track_pitch}]
-rect metal5 [expr {$left - 0.15}] [expr {$mirror_bus_y - 0.15}] [expr {$right + 0.15}] [expr {$mirror_bus_y + 0.15}]
+# cellm and celll run down to their own buses below the array, so that they
+# cross no other line's bus, and between vdd tracks tied to the metal3 shield in
+# every row. The celll tracks pass under the cellm bus, which is harmless because
+# the two lines meet at the diode in the LFP range and celll is idle otherwise.
+foreach {slot y} [list $mirror_slot $mirror_bus_y $lfp_slot $lfp_bus_y] {
+    set left [expr {$unit_width + $first_track + $slot * $track_pitch}]
+    set right [expr {($columns - 2) * $unit_width + $first_track + $slot * $track_pitch}]
+    rect metal5 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+    for {set column 1} {$column < $columns - 1} {incr column} {
+        set x [expr {$column * $unit_width + $first_track + $slot * $track_pitch}]
+        track metal4 $x [expr {$y - 0.15}] [expr {$height - $unit_height}]
+        via via4 $x $y
+    }
+}
 for {set column 1} {$column < $columns - 1} {incr column} {
-    set x [expr {$column * $unit_width + $first_track + $mirror_slot * $track_pitch}]
-    track metal4 $x [expr {$mirror_bus_y - 0.15}] [expr {$height - $unit_height}]
-    via via4 $x $mirror_bus_y
     foreach slot $shield_slots {
         set x [expr {$column * $unit_width + $first_track + $slot * $track_pitch}]
         track metal4 $x 0 $height
@@ -383,8 +395,9 @@ for {set column 1} {$column < $columns - 1} {incr column} {
     }
 }
 
-# n1 of one mirror unit and one unit of segment 15, labelled for the benches' source-drain probes
-foreach {token name} {m n1_mirror s15 n1_array} {
+# n1 of one mirror unit, one LFP line unit and one unit of segment 15, labelled
+# for the benches' source-drain probes
+foreach {token name} {m n1_mirror l n1_lfp s15 n1_array} {
     for {set row 0} {$row < $row_count} {incr row} {
         set column [lsearch -exact [lindex $rows $row] $token]
         if {$column < 0} continue
@@ -404,7 +417,7 @@ proc port_label {name index layer x0 y0 x1 y1} {
 }
 set names {vdd vss vbp vcas}
 for {set line 0} {$line < 19} {incr line} {lappend names cell$line}
-lappend names cellm
+lappend names cellm celll
 set index 1
 foreach name $names {
     switch -glob -- $name {
@@ -416,6 +429,9 @@ foreach name $names {
             if {$name eq "cellm"} {
                 set x [expr {$unit_width + $first_track + $mirror_slot * $track_pitch}]
                 set y $mirror_bus_y
+            } elseif {$name eq "celll"} {
+                set x [expr {$unit_width + $first_track + $lfp_slot * $track_pitch}]
+                set y $lfp_bus_y
             } else {
                 set line [string range $name 4 end]
                 set x [expr {$unit_width + $first_track + $line * $track_pitch}]
