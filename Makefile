@@ -25,7 +25,7 @@ run: build
 	signoff sim signoff/idac.toml function --corner typical
 
 test: build
-	python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+	python3 -c "import pytest, matplotlib" 2>/dev/null || python3 -m pip install -q pytest matplotlib
 	python3 -m pytest -q tests
 
 signoff: build

@@ -189,11 +189,11 @@ def draw_step(pyplot, data):
             times = [time * 1e9 for time, _ in step["trace"]]
             currents = [current * 1e6 for _, current in step["trace"]]
             for where in (axes, inset):
-                where.axhspan((step["final"] - settling.BAND) * 1e6, (step["final"] + settling.BAND) * 1e6,
+                where.axhspan((step["final"] - settling.band()) * 1e6, (step["final"] + settling.band()) * 1e6,
                               color=colour, alpha=0.2, linewidth=0)
                 where.plot(times, currents, color=colour, linewidth=1, label=corner if where is axes else None)
             finals.append(step["final"] * 1e6)
-        margin = 3 * settling.BAND * 1e6
+        margin = 3 * settling.band() * 1e6
         inset.set_xlim(0, STEP_VIEW[1] * 1e9)
         inset.set_ylim(min(finals) - margin, max(finals) + margin)
         inset.tick_params(labelsize=7)

@@ -10,6 +10,11 @@ TAIL = 0.1
 MINIMUM_SAMPLES = 10
 
 
+def band(nominal_lsb=NOMINAL_LSB):
+    """Half the range's nominal LSB, the band a settled step stays in."""
+    return nominal_lsb / 2
+
+
 def _window(rows, start, stop, last):
     return [(time, current) for time, current in rows if start <= time and (time < stop or last and time <= stop)]
 
@@ -51,7 +56,7 @@ def settling(rows, steps, nominal_lsb=NOMINAL_LSB):
         if move < no_current(nominal_lsb):
             raise MeasureError(f"no current: the step at {start:.4g} s moves {move * 1e6:.4g} uA, "
                                f"below {no_current(nominal_lsb) * 1e6:.4g} uA")
-        outside = [time for time, current in samples if abs(current - final) > nominal_lsb / 2]
+        outside = [time for time, current in samples if abs(current - final) > band(nominal_lsb)]
         worst = max(worst, outside[-1] - start if outside else 0.0)
     return worst
 
