@@ -1,7 +1,9 @@
 CROSSINGS_CONFIG := crossings/idac_crossings.toml
 CROSSINGS_OUT := build/crossings
 CROSSINGS_CORNERS := slow_high_supply fast_low_supply slow_bcs fast_wcs
-CROSSINGS_BENCHES := power settling compliance powerup
+CROSSINGS_BENCHES := power settling compliance powerup lfp_power lfp_settling lfp_compliance reference_step \
+  lfp_reference_step
+CROSSINGS_JOBS ?= 2
 
 # the summary lists the runs by corner, the long power-up runs are started first
 CROSSINGS_RUNS := powerup.typical powerup.slow powerup.fast \
@@ -14,7 +16,7 @@ crossings: build
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
 	date +%s > $(CROSSINGS_OUT)/started
-	$(MAKE) --no-print-directory -j2 crossings-runs
+	$(MAKE) --no-print-directory -j$(CROSSINGS_JOBS) crossings-runs
 	python3 crossings/summary.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) $(CROSSINGS_RUNS) \
 	  --seconds $$(( $$(date +%s) - $$(cat $(CROSSINGS_OUT)/started) )) --output $(CROSSINGS_OUT)/summary.md
 
