@@ -21,7 +21,7 @@ TOP = "decoder_tb"
 KIT_MODELS = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 
 # every check the bench makes, so that a bench cut short cannot pass
-CHECKS = 2746
+CHECKS = 11295
 
 _SUMMARY = re.compile(r"^decoder: checks (\d+) failures (\d+) unknown_outputs (\d+)$")
 _FAILURE = re.compile(r"^(FATAL|ERROR)\b|^VVP error|^internal error", re.I)

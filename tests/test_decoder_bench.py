@@ -81,18 +81,46 @@ def test_gate_level_passes(tmp_path):
     built = subprocess.run(["make", "decoder"], cwd=ROOT, capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
     netlist = ROOT / "build" / "decoder" / "idac_logic.v"
-    assert len(re.findall(r"^\s*sg13g2_dfrbp", netlist.read_text(), re.M)) == 19
+    assert len(re.findall(r"^\s*sg13g2_dfrbp", netlist.read_text(), re.M)) == 20
     done = bench(tmp_path, "--design", str(netlist))
     assert figures(done) == {"failures": 0, "unknown_outputs": 0, "checks": decoder.CHECKS}
 
 
+def register_case(folder, name):
+    design = [RTL[0], str(CASES / name), RTL[2]]
+    return figures(bench(folder, *(word for name in design for word in ("--design", name))))
+
+
 def test_reset_taken_only_at_clk_counts_unknowns(tmp_path):
-    # five checks before the first write see 19 unknown lines each, and the
-    # asynchronous resets of eight codes miss 7 checks of both kinds each. the
-    # model has not evaluated before the first write, so its current reads 0
-    design = [RTL[0], str(CASES / "idac_register_sync_reset.sv"), RTL[2]]
-    done = bench(tmp_path, *(word for name in design for word in ("--design", name)))
-    assert figures(done) == {"failures": 5 + 8 * 7 * 2, "unknown_outputs": 5 * 19, "checks": decoder.CHECKS}
+    # five checks before the first write see 19 unknown lines and an unknown
+    # range each. the model has not evaluated before the first write, so its
+    # current reads 0. the asynchronous resets of eight codes miss 7 checks
+    # each, of the lines and the current in the action-potential range and of
+    # the range too in the LFP range
+    found = register_case(tmp_path, "idac_register_sync_reset.sv")
+    assert found == {"failures": 5 * 2 + 8 * 7 * (2 + 3), "unknown_outputs": 5 * 20, "checks": decoder.CHECKS}
+
+
+def test_range_flop_left_out_of_the_reset_fails(tmp_path):
+    # the range stays unknown until the first write, so the five checks before
+    # it see an unknown range and an unknown current. each reset from the LFP
+    # range leaves the range set for its 7 checks, with every line cleared, so
+    # only the range fails there
+    found = register_case(tmp_path, "idac_register_lfp_not_cleared.sv")
+    assert found == {"failures": 5 * 2 + 8 * 7, "unknown_outputs": 5 * 2, "checks": decoder.CHECKS}
+
+
+def test_thermometer_off_by_one_is_caught(tmp_path):
+    # one segment too many below code 240 in either range, so most writes fail
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / RTL[0], tmp_path / RTL[0])
+    patch = ROOT / "tests" / "faults" / "thermometer_off_by_one.patch"
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
+    (tmp_path / "run").mkdir()
+    design = [str(tmp_path / RTL[0]), RTL[1], RTL[2]]
+    found = figures(bench(tmp_path / "run", *(word for name in design for word in ("--design", name))))
+    assert found["unknown_outputs"] == 0
+    assert found["failures"] > 1000
 
 
 @pytest.mark.parametrize("case, reason", [
@@ -134,23 +162,54 @@ def model(folder, parameters):
     return subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
 
 
-def test_model_current_and_unknown_code(tmp_path):
-    # 19 units at 0.1 V above vref: 20 nA + 1.9 uA + 19 x 100 nS x 0.1 V
-    done = model(tmp_path, CASES / "conductance.params")
+# 19 units at 0.5 V: action-potential set 20 nA + 1.9 uA + 19 x 100 nS x 0.1 V,
+# LFP set 3 nA + 190 nA + 19 x 20 nS x 0.2 V, with its own vref of 0.3 V
+AP_CURRENT = 2.11e-6
+LFP_CURRENT = 2.69e-7
+
+
+def printed(done, what):
+    found = re.search(rf"^model_alone_tb: {what} iout (\S+) nan ([01])$", done.stdout, re.M)
+    assert found, done.stdout
+    return float(found[1]), found[2] == "1"
+
+
+@pytest.mark.parametrize("case, ap, lfp", [
+    ("both_ranges.params", AP_CURRENT, LFP_CURRENT),
+    ("conductance.params", AP_CURRENT, None),
+    ("lfp_conductance.params", None, LFP_CURRENT),
+    ("lfp_missing_line7.params", AP_CURRENT, None),
+])
+def test_model_current_in_each_range(tmp_path, case, ap, lfp):
+    done = model(tmp_path, CASES / case)
     assert done.returncode == 0, done.stdout + done.stderr
-    known = re.search(r"^model_alone_tb: known iout (\S+)$", done.stdout, re.M)
-    assert known, done.stdout
-    assert float(known[1]) == pytest.approx(2.11e-6, abs=1e-12)
+    for what, expected, name in (("ap", ap, "action-potential range"), ("lfp", lfp, "LFP range")):
+        current, unknown = printed(done, what)
+        if expected is None:
+            assert unknown, f"{what}: {current}"
+            assert f"holds no complete {name} set" in done.stdout
+            assert f"idac_model: no {name} parameters in {CASES / case}, output unknown" in done.stdout
+        else:
+            assert not unknown and current == pytest.approx(expected, abs=1e-13), what
+            assert f"no {name} parameters" not in done.stdout
+
+
+def test_model_unknown_range_or_code(tmp_path):
+    done = model(tmp_path, CASES / "both_ranges.params")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert printed(done, "unknown range")[1]
+    assert "idac_model: unknown range input lfp = x, output unknown" in done.stdout
+    assert printed(done, "unknown code")[1]
     assert "idac_model: unknown code input on = 000000000000x010011" in done.stdout
-    assert re.search(r"^model_alone_tb: unknown iout \S+ nan 1$", done.stdout, re.M), done.stdout
 
 
 @pytest.mark.parametrize("case, message", [
     ("missing_line7.params", "lacks parameters"),
+    ("lfp_line19.params", "unknown parameter lfp_line19"),
     ("absent.params", "cannot open"),
 ])
 def test_model_refuses_parameters(tmp_path, case, message):
     done = model(tmp_path, CASES / case)
     assert done.returncode != 0
     assert re.search(rf"^FATAL: .*idac_model: .*{message}", done.stdout, re.M), done.stdout
-    assert "model_alone_tb: known" not in done.stdout
+    assert "model_alone_tb: ap" not in done.stdout
