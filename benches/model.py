@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block runs give the real-number model its parameters, and the model is held to the transistors'
-256-code staircase of the same sample."""
+256-code staircase of the same sample, in the action-potential range or the LFP range."""
 
 import importlib.util
 import math
@@ -20,8 +20,13 @@ _spec = importlib.util.spec_from_file_location("population", ROOT / "model" / "p
 population = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(population)
 
-DECK = ROOT / "benches" / "linearity.spice"
-SCHEDULE = ROOT / "benches" / "linearity_schedule.txt"
+# staircase deck, parameter prefix and the range pin's source, if the bench drives it
+RANGES = {
+    "ap": (ROOT / "benches" / "linearity.spice", "", None),
+    "lfp": (ROOT / "benches" / "lfp_linearity.spice", "lfp_", "vlfppin"),
+}
+PIN_NODE = "lfppin"
+PIN_HIGH = 0.9
 
 VREF = 0.4
 VOUT_LOW = 0.2
@@ -37,6 +42,8 @@ FORCING = 1e-3
 RELEASED = 1e15
 
 _BLOCK = re.compile(r"^\s*block_(\d+)_(\d+)mv\s*=\s*(\S+)\s*$", re.I)
+_PIN = re.compile(r"^\s*pin_(\w+)\s*=\s*(\S+)\s*$", re.I)
+_CODES = re.compile(r"^\.include\s+\"?(\S+?)_codes\.spice\"?\s*$", re.I)
 
 
 def units(line):
@@ -112,8 +119,8 @@ def parameters(blocks, vref=VREF, low=VOUT_LOW, high=VOUT_HIGH):
     return found
 
 
-def parameter_text(found):
-    return "".join(f"{name} {value:.12e}\n" for name, value in found.items())
+def parameter_text(found, prefix=""):
+    return "".join(f"{prefix}{name} {value:.12e}\n" for name, value in found.items())
 
 
 def sum_error(found, blocks):
@@ -133,12 +140,12 @@ def _setting(name):
     return value
 
 
-def staircase():
-    """(netlist lines, tran line) of the linearity bench, with $ROOT resolved."""
+def staircase(deck):
+    """(netlist lines, tran line) of a linearity deck, with $ROOT resolved."""
     try:
-        text = DECK.read_text()
+        text = Path(deck).read_text()
     except OSError as error:
-        raise MeasureError(f"{DECK}: cannot be read ({error})") from None
+        raise MeasureError(f"{deck}: cannot be read ({error})") from None
     netlist, control, tran = [], False, None
     for line in text.splitlines()[1:]:
         word = line.strip().lower()
@@ -151,25 +158,60 @@ def staircase():
         elif not control and word and not word.startswith("*") and word != ".end":
             netlist.append(line.replace("$ROOT", str(ROOT)))
     if tran is None or not any(line.lower().startswith(".include") for line in netlist):
-        raise MeasureError(f"{DECK}: no netlist or no tran line")
+        raise MeasureError(f"{deck}: no netlist or no tran line")
     return netlist, tran
+
+
+def schedule_of(netlist, deck):
+    """The code schedule that gen_codes.py typed out beside the code sources the deck includes."""
+    found = [Path(match[1] + "_schedule.txt") for match in (_CODES.match(line.strip()) for line in netlist) if match]
+    if len(found) != 1:
+        raise MeasureError(f"{deck}: {len(found)} code sources included, one expected")
+    return found[0]
+
+
+def check_pin(text, vdd):
+    """Fails unless the printed range pin readings show the pin high in the staircase and in every block run."""
+    found = {}
+    for line in text.splitlines():
+        match = _PIN.match(line)
+        if not match:
+            continue
+        if match[1] in found:
+            raise MeasureError(f"range pin reading of the {match[1]} run is printed twice")
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"range pin reading {line.strip()!r} is not a number") from None
+    for name in ["staircase"] + [block_name(code, vout) for code, vout in block_runs()]:
+        if name not in found:
+            raise MeasureError(f"no range pin reading of the {name} run")
+        if not found[name] >= PIN_HIGH * vdd:
+            raise MeasureError(f"the range pin is at {found[name]:g} V in the {name} run, not high")
 
 
 def pin_commands(code, vdd):
     return [f"alter vpin{pin} dc={vdd if code >> pin & 1 else 0}" for pin in range(PINS)]
 
 
-def commands(tran, vdd):
-    lines = ["set num_threads=1", f"save {CURRENT} v({OUTPUT})"]
+def commands(tran, vdd, pin=None):
+    """The control lines. With the range pin's source given, the block runs hold that pin high, and the pin is read
+    in every run."""
+    saved = [CURRENT, f"v({OUTPUT})"] + ([f"v({PIN_NODE})"] if pin else [])
+    lines = ["set num_threads=1", f"save {' '.join(saved)}"]
 
     # the staircase first, with the forcing source let go, so that it starts as the linearity bench does
     lines += [tran, f"wrdata transfer.txt {CURRENT}", f"wrdata output.txt v({OUTPUT})"]
+    if pin:
+        lines += [f"let pin_staircase = vecmin(v({PIN_NODE}))", "print pin_staircase", f"alter {pin} dc={vdd}"]
 
     # block runs, output forced
     lines.append(f"alter rforce {FORCING}")
     for code, vout in block_runs():
         name = block_name(code, vout)
         lines += [*pin_commands(code, vdd), f"alter vforce dc={vout}", "op", f"let {name} = {CURRENT}", f"print {name}"]
+        if pin:
+            lines += [f"let pin_{name} = v({PIN_NODE})", f"print pin_{name}"]
     return lines
 
 
@@ -190,45 +232,54 @@ def voltage_text(voltages):
     return "".join(f"{code} {voltages[code]:.12e}\n" for code in range(256))
 
 
-def run_model(folder):
+def run_model(folder, lfp=False):
     """{code: current} of the model in Icarus, from the parameter file and the output voltage table in folder.
     It is the population's driver with one sample."""
     voltages = population.read_voltages(folder / population.VOLTAGE_FILE)
-    return population.run_population(folder, [folder / PARAMETER_FILE], voltages)[0]
+    return population.run_population(folder, [folder / PARAMETER_FILE], voltages, lfp)[0]
 
 
 def main(argv=None):
-    table.Parser(prog="model", description="model bench, run by signoff from the project's root").parse_args(argv)
+    parser = table.Parser(prog="model", description="model bench, run by signoff from the project's root")
+    parser.add_argument("--range", choices=sorted(RANGES), default="ap", help="the DAC's range, default ap")
+    parser.add_argument("--schedule", type=Path,
+                        help="code schedule of the staircase, default the one beside the deck's code sources")
+    arguments = parser.parse_args(argv)
+    deck, prefix, pin = RANGES[arguments.range]
     folder = Path(_setting("SIGNOFF_DIR")).resolve()
     try:
         vdd = float(_setting("SIGNOFF_VDD"))
     except ValueError:
         raise MeasureError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
     cells = Path(_setting("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    paths = [Path(_setting("SIGNOFF_HEADER")), Path(_setting("SIGNOFF_NETLIST")), cells, SCHEDULE]
+    netlist, tran = staircase(deck)
+    schedule = arguments.schedule or schedule_of(netlist, deck)
+    paths = [Path(_setting("SIGNOFF_HEADER")), Path(_setting("SIGNOFF_NETLIST")), cells, schedule]
     for path in paths:
         if not path.is_file():
             raise MeasureError(f"{path}: no such file")
     includes = "\n".join(f'.include "{path.resolve()}"' for path in paths[:3])
-    netlist, tran = staircase()
-    windows = sequence.schedule(SCHEDULE)
+    windows = sequence.schedule(schedule)
 
     for name in ("transfer.txt", "output.txt", PARAMETER_FILE):
         (folder / name).unlink(missing_ok=True)
 
     # blocks and staircase in one process, so both see the same mismatch draw
-    printed = simulate(folder, includes, netlist, commands(tran, vdd))
+    printed = simulate(folder, includes, netlist, commands(tran, vdd, pin))
+    if pin:
+        check_pin(printed, vdd)
     blocks = read_blocks(printed)
     found = parameters(blocks)
-    (folder / PARAMETER_FILE).write_text(parameter_text(found))
+    (folder / PARAMETER_FILE).write_text(parameter_text(found, prefix))
     (folder / "model_summary.txt").write_text(
-        f"code 255 at {VREF:g} V, sum of lines less block reading: {sum_error(found, blocks):.6e} A\n")
+        f"{arguments.range} range, code 255 at {VREF:g} V, sum of lines less block reading: "
+        f"{sum_error(found, blocks):.6e} A\n")
 
     transistor_currents = code_table(folder / "transfer.txt", windows)
     transistors = linearity.linearity(transistor_currents)
     # the model sees each code's output voltage from the staircase
     (folder / population.VOLTAGE_FILE).write_text(voltage_text(code_table(folder / "output.txt", windows)))
-    model = linearity.linearity(run_model(folder))
+    model = linearity.linearity(run_model(folder, lfp=arguments.range == "lfp"))
 
     return {
         "inl_error_lsb": inl_error(model, transistors),

@@ -3,6 +3,8 @@ Mismatch population through the model
 
 The real-number model builds the current of a code from 19 line currents (four bits of 1, 2, 4 and 8 units and fifteen segments of 16 units), the current at code 0 and one unit's output conductance. The model bench takes these parameters from operating points of the decoder and core with the output forced to 0.4 V by a bench source, and the conductance from code 255 less code 0 at 0.2 and 0.6 V. The same ngspice process then runs the 256-code staircase of the linearity bench, so the parameters and the staircase share one mismatch draw. The model is run in Icarus through the RTL decoder at each code's output voltage from that staircase, and both transfers are measured against their endpoint line.
 
+The population covers the action-potential range only. It reads the parameter set without a prefix, which the model bench writes in that range, and runs the model with its range input low. The LFP range's set (the same names after ``lfp_``) has no population of its own.
+
 A population of 10,000 samples is far beyond what CI can simulate on transistors. The population target therefore draws line currents with the unit spread found in a short set of transistor samples and runs each drawn set through the model.
 
 Method

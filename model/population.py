@@ -163,7 +163,7 @@ def find_runs(folder):
     return found
 
 
-def run_population(folder, parameter_files, voltages):
+def run_population(folder, parameter_files, voltages, lfp=False):
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise MeasureError("PDK_ROOT is not set")
@@ -180,7 +180,7 @@ def run_population(folder, parameter_files, voltages):
     steps = [["iverilog", "-g2012", "-s", "population_tb", f'-DMODEL_PARAMETERS="{parameter_files[0]}"',
               "-o", "population_tb.vvp", *map(str, sources)],
              ["vvp", "-n", "population_tb.vvp", "+samples=samples.txt", f"+voltages={VOLTAGE_FILE}",
-              f"+transfer={transfer.name}"]]
+              f"+transfer={transfer.name}", f"+lfp={int(lfp)}"]]
     log = []
     for step in steps:
         try:

@@ -7,6 +7,8 @@ module population_tb;
 
   logic [7:0] code;
   logic [18:0] on;
+  logic lfp;
+  logic lfp_on;
   real vout;
   real iout;
   real voltage [256];
@@ -21,15 +23,18 @@ module population_tb;
   int fields;
   int index;
   int count;
+  int range;
   real value;
 
-  idac_decoder decoder (.code(code), .on(on));
-  idac_model #(.PARAMETERS(`MODEL_PARAMETERS)) model (.on(on), .vout(vout), .iout(iout));
+  idac_decoder decoder (.code(code), .lfp(lfp), .on(on), .lfp_on(lfp_on));
+  idac_model #(.PARAMETERS(`MODEL_PARAMETERS)) model (.on(on), .lfp(lfp_on), .vout(vout), .iout(iout));
 
   initial begin
     if (!$value$plusargs("samples=%s", samples)) $fatal(1, "population_tb: no +samples=FILE");
     if (!$value$plusargs("voltages=%s", voltages)) $fatal(1, "population_tb: no +voltages=FILE");
     if (!$value$plusargs("transfer=%s", transfer)) $fatal(1, "population_tb: no +transfer=FILE");
+    if (!$value$plusargs("lfp=%d", range) || range < 0 || range > 1) $fatal(1, "population_tb: no +lfp=0 or +lfp=1");
+    lfp = range[0];
 
     // output voltage of every code
     file = $fopen(voltages, "r");

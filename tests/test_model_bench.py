@@ -24,23 +24,24 @@ CONDUCTANCE = -5e-12
 ZERO = 1e-11
 
 
-def line_currents():
+def line_currents(unit=UNIT):
     # every line a little off its weight, each by a different amount
-    return [bench.units(line) * UNIT * (1 + 0.001 * (line + 1) * (-1) ** line) for line in range(bench.LINES)]
+    return [bench.units(line) * unit * (1 + 0.001 * (line + 1) * (-1) ** line) for line in range(bench.LINES)]
 
 
 def on_lines(code):
     return [bit for bit in range(4) if code >> bit & 1] + [4 + segment for segment in range(code >> 4)]
 
 
-def reading(currents, code, vout):
+def reading(currents, code, vout, conductance=CONDUCTANCE, zero=ZERO):
     lines = on_lines(code)
     units = sum(bench.units(line) for line in lines)
-    return ZERO + sum(currents[line] for line in lines) + units * CONDUCTANCE * (vout - bench.VREF)
+    return zero + sum(currents[line] for line in lines) + units * conductance * (vout - bench.VREF)
 
 
-def blocks(currents):
-    return {(code, bench.millivolts(vout)): reading(currents, code, vout) for code, vout in bench.block_runs()}
+def blocks(currents, conductance=CONDUCTANCE, zero=ZERO):
+    return {(code, bench.millivolts(vout)): reading(currents, code, vout, conductance, zero)
+            for code, vout in bench.block_runs()}
 
 
 def test_block_runs_cover_every_line():
@@ -116,13 +117,75 @@ def test_inl_error_takes_each_worst(model_bow, transistor_bow):
 
 
 def test_staircase_is_the_linearity_bench():
-    netlist, tran = bench.staircase()
+    deck, prefix, pin = bench.RANGES["ap"]
+    assert deck == ROOT / "benches" / "linearity.spice" and prefix == "" and pin is None
+    netlist, tran = bench.staircase(deck)
     assert tran.startswith("tran ")
     includes = [line for line in netlist if line.startswith(".include")]
     assert any("linearity_codes.spice" in line for line in includes)
     assert any("load.spice" in line for line in includes)
     assert not any("$ROOT" in line for line in netlist)
     assert not any(line.lower().startswith((".control", ".end")) for line in netlist)
+    assert bench.schedule_of(netlist, deck) == ROOT / "benches" / "linearity_schedule.txt"
+
+
+def test_lfp_staircase_keeps_the_range_pin_high():
+    deck = CASES / "lfp_linearity.spice"
+    netlist, tran = bench.staircase(deck)
+    assert tran == "tran 10n 10204u 0 20u"
+    assert ".param lfp = 1" in netlist
+    assert bench.schedule_of(netlist, deck) == ROOT / "benches" / "lfp_linearity_schedule.txt"
+    assert bench.RANGES["lfp"][1:] == ("lfp_", "vlfppin")
+
+
+@pytest.mark.parametrize("codes, count", [([], 0), (["linearity", "function"], 2)])
+def test_schedule_needs_one_code_source(tmp_path, codes, count):
+    deck = tmp_path / "staircase.spice"
+    deck.write_text("* staircase\n.include \"$ROOT/benches/load.spice\"\n"
+                    + "".join(f".include \"$ROOT/benches/{name}_codes.spice\"\n" for name in codes)
+                    + ".control\ntran 10n 1u\n.endc\n.end\n")
+    netlist, _ = bench.staircase(deck)
+    with pytest.raises(MeasureError, match=f"{count} code sources included, one expected"):
+        bench.schedule_of(netlist, deck)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot be read"):
+        bench.staircase(tmp_path / "lfp_linearity.spice")
+
+
+def test_range_pin_driven_and_read_only_in_the_lfp_range():
+    ap = bench.commands("tran 10n 1u", 1.2)
+    assert not any("lfppin" in line or "pin_" in line for line in ap)
+    lfp = bench.commands("tran 10n 1u", 1.2, "vlfppin")
+    assert lfp[1] == "save i(vmeas) v(load) v(lfppin)"
+    # held high before the first block run and read in every one
+    assert lfp.index("alter vlfppin dc=1.2") < lfp.index("op")
+    assert lfp.index("print pin_staircase") < lfp.index("alter vlfppin dc=1.2")
+    reads = [line for line in lfp if line.startswith("print pin_block_")]
+    assert len(reads) == len(bench.block_runs())
+    assert lfp.index("print block_0_400mv") < lfp.index("print pin_block_0_400mv")
+
+
+def pin_text(level, skip=None):
+    names = ["staircase"] + [bench.block_name(code, vout) for code, vout in bench.block_runs()]
+    return "".join(f"pin_{name} = {level(name)!r}\n" for name in names if name != skip)
+
+
+def test_range_pin_readings():
+    bench.check_pin("Note: a line ngspice prints\n" + pin_text(lambda name: 1.2), 1.2)
+    # a pin that fell in one run, in the staircase or in a block run
+    for low in ("staircase", "block_255_600mv"):
+        with pytest.raises(MeasureError, match=f"0.6 V in the {low} run, not high"):
+            bench.check_pin(pin_text(lambda name: 0.6 if name == low else 1.2), 1.2)
+    with pytest.raises(MeasureError, match="no range pin reading of the block_16_400mv run"):
+        bench.check_pin(pin_text(lambda name: 1.2, skip="block_16_400mv"), 1.2)
+    with pytest.raises(MeasureError, match="printed twice"):
+        bench.check_pin(pin_text(lambda name: 1.2) + "pin_staircase = 1.2\n", 1.2)
+    with pytest.raises(MeasureError, match="not a number"):
+        bench.check_pin(pin_text(lambda name: 1.2).replace("= 1.2", "= high", 1), 1.2)
+    with pytest.raises(MeasureError, match="no range pin reading of the staircase run"):
+        bench.check_pin("", 1.2)
 
 
 @pytest.fixture
@@ -144,6 +207,54 @@ def test_model_in_icarus(icarus):
         assert model[code] == pytest.approx(reading(currents, code, voltages[code]), rel=1e-9, abs=1e-16)
     # the conductance term takes current away above vref
     assert model[255] < reading(currents, 255, bench.VREF)
+
+
+# the LFP range: a tenth of the unit current and a fifth of the conductance, so that no set can pass for the other
+LFP_UNIT = 10e-9
+LFP_CONDUCTANCE = -1e-12
+LFP_ZERO = 3e-12
+
+
+def lfp_found():
+    return bench.parameters(blocks(line_currents(LFP_UNIT), LFP_CONDUCTANCE, LFP_ZERO))
+
+
+def test_lfp_parameter_names():
+    text = bench.parameter_text(lfp_found(), bench.RANGES["lfp"][1])
+    names = [line.split()[0] for line in text.splitlines()]
+    assert names == ["lfp_vref", "lfp_zero_current", "lfp_unit_conductance"] + [f"lfp_line{line}" for line in range(19)]
+    assert [line.split()[0] for line in bench.parameter_text(lfp_found()).splitlines()] == [name[4:] for name in names]
+
+
+def test_lfp_model_in_icarus(icarus):
+    currents = line_currents(LFP_UNIT)
+    found = lfp_found()
+    assert found["unit_conductance"] == pytest.approx(LFP_CONDUCTANCE, rel=1e-6)
+    (icarus / bench.PARAMETER_FILE).write_text(bench.parameter_text(found, "lfp_"))
+    voltages = {code: 0.6 - 0.4 * code / 255 for code in range(256)}
+    (icarus / "model_voltage.txt").write_text(bench.voltage_text(voltages))
+    model = bench.run_model(icarus, lfp=True)
+    for code in (0, 1, 15, 16, 100, 200, 255):
+        expected = reading(currents, code, voltages[code], LFP_CONDUCTANCE, LFP_ZERO)
+        assert model[code] == pytest.approx(expected, rel=1e-9, abs=1e-17)
+    # below vref the conductance term adds current
+    assert model[255] > reading(currents, 255, bench.VREF, LFP_CONDUCTANCE, LFP_ZERO)
+
+    # the file holds the LFP range only, so the action-potential range is unknown
+    with pytest.raises(MeasureError, match="not a finite current"):
+        bench.run_model(icarus, lfp=False)
+    assert "no action-potential range parameters" in (icarus / "icarus.log").read_text()
+
+
+def test_one_file_with_both_ranges(icarus):
+    ap, lfp = line_currents(), line_currents(LFP_UNIT)
+    text = bench.parameter_text(lfp_found(), "lfp_") + bench.parameter_text(bench.parameters(blocks(ap)))
+    (icarus / bench.PARAMETER_FILE).write_text(text)
+    (icarus / "model_voltage.txt").write_text(bench.voltage_text({code: 0.5 for code in range(256)}))
+    for selected, currents, conductance, zero in ((False, ap, CONDUCTANCE, ZERO), (True, lfp, LFP_CONDUCTANCE, LFP_ZERO)):
+        model = bench.run_model(icarus, lfp=selected)
+        for code in (0, 7, 128, 255):
+            assert model[code] == pytest.approx(reading(currents, code, 0.5, conductance, zero), rel=1e-9, abs=1e-17)
 
 
 def test_model_with_a_parameter_missing_fails(icarus):
@@ -170,6 +281,18 @@ def test_bench_without_its_settings_fails(tmp_path):
     done = subprocess.run([sys.executable, "benches/model.py"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 1
     assert "SIGNOFF_DIR is not set" in done.stderr
+    assert " = " not in done.stdout
+
+
+@pytest.mark.parametrize("arguments, message", [(["--range", "nokit"], "invalid choice: 'nokit'"),
+                                                (["--range", "lfp"], ""), (["--range", "ap"], "absent.spice: no such file")])
+def test_bench_refuses_a_bad_range_or_header(tmp_path, arguments, message):
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
+                   "SIGNOFF_HEADER": str(tmp_path / "absent.spice"), "SIGNOFF_NETLIST": str(tmp_path / "absent.spice")}
+    done = subprocess.run([sys.executable, "benches/model.py", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.startswith("model: ") and message in done.stderr
     assert " = " not in done.stdout
 
 
