@@ -12,9 +12,11 @@ SETUP = ["slow=setup_slow.json", "fast=setup_fast.json"]
 HOLD = ["slow=hold_slow.json", "fast=hold_fast.json"]
 
 
-def run(capsys, setup=SETUP, hold=HOLD, drc="route_drc_clean.rpt", route_log="route_clean.log"):
-    argv = ["--drc", str(CASES / drc), "--route-log", str(CASES / route_log),
-            "--start", "code", "--start", "rst_n", "--end", "on"]
+def run(capsys, setup=SETUP, hold=HOLD, drc="route_drc_clean.rpt", route_log="route_clean.log",
+        starts=("code", "rst_n"), ends=("on",)):
+    argv = ["--drc", str(CASES / drc), "--route-log", str(CASES / route_log)]
+    argv += [word for port in starts for word in ("--start", port)]
+    argv += [word for port in ends for word in ("--end", port)]
     for option, reports in (("--setup", setup), ("--hold", hold)):
         for entry in reports:
             corner, _, name = entry.partition("=")
@@ -95,3 +97,20 @@ def test_garbled_or_missing_violation_report_fails(capsys):
         status, figures, _ = run(capsys, drc=drc, route_log=route_log)
         assert status == 1
         assert "drc_violations" not in figures
+
+
+def test_range_ports_need_their_own_paths(capsys):
+    # the setup report holds the range paths, the hold report does not
+    starts, ends = ("code", "lfp", "rst_n"), ("on", "lfp_on")
+    status, figures, err = run(capsys, setup=["slow=setup_range.json"], hold=["fast=hold_fast.json"],
+                               starts=starts, ends=ends)
+    assert status == 1
+    assert figures["setup_slack_ns"] == "4.453"
+    assert "setup slow: 5 paths" in err
+    assert "hold_slack_ns" not in figures
+    assert "no path from input lfp to a register" in err
+
+    # nor does this setup report
+    status, figures, err = run(capsys, setup=["slow=setup_slow.json"], hold=["fast=hold_fast.json"], ends=ends)
+    assert status == 1 and not figures.get("setup_slack_ns")
+    assert "no path from a register to output lfp_on" in err
