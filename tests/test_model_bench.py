@@ -133,7 +133,7 @@ def test_lfp_staircase_keeps_the_range_pin_high():
     deck = CASES / "lfp_linearity.spice"
     netlist, tran = bench.staircase(deck)
     assert tran == "tran 10n 10204u 0 20u"
-    assert ".param lfp = 1" in netlist
+    assert "vlfppin lfppin 0 {vdd}" in netlist
     assert bench.schedule_of(netlist, deck) == ROOT / "benches" / "lfp_linearity_schedule.txt"
     assert bench.RANGES["lfp"][1:] == ("lfp_", "vlfppin")
 
