@@ -28,8 +28,10 @@ FUNCTION_PRESET = 255
 # edge's breakpoint. a dc sweep needs gmin stepping at nearly every code step, which made it five times slower.
 # each step kicks vbp and vcas, which the diode and the bias stack restore with time constants near 1 us.
 # a 20 us hold reads every code within 0.004 LSB of a 60 to 80 us hold at typical and slow, on the drawn
-# array with and without its vdd shields, and costs about a tenth more time points than a 5 us hold
-LINEARITY_EDGE = 10e-9
+# array with and without its vdd shields, and costs about a tenth more time points than a 5 us hold.
+# edges of 200 ns take a fifth fewer time points than 10 ns ones, and moved the nominal DNL and INL by
+# 0.0002 LSB at most at typical; edges of 1 us stopped the run on a time step too small
+LINEARITY_EDGE = 200e-9
 LINEARITY_FIRST = 2e-6
 LINEARITY_HOLD = 20e-6
 

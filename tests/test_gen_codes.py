@@ -197,12 +197,12 @@ def test_linearity_holds_every_code_20_us(linearity):
     assert schedule[-1][2] == pytest.approx(5102e-6)
 
 
-def test_linearity_edges_take_10_ns(linearity):
+def test_linearity_edges_take_200_ns(linearity):
     _, sources = linearity
     for points in sources.values():
         for (start, low), (stop, high) in zip(points, points[1:]):
             if low != high:
-                assert stop - start == pytest.approx(10e-9, abs=1e-15)
+                assert stop - start == pytest.approx(200e-9, abs=1e-15)
 
 
 # the lfp pin
