@@ -143,3 +143,67 @@ Drawn array and logic plan
      - minor
      - A 13 by 27 grid with b0 on the centre cell, from one array map.
      - ``tests/test_array_map.py``; the array's LVS.
+
+Drawn array, register, model and flow
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A reference that starts late on a supply already up peaks the supply current at 80.1 uA against 27.9 uA at slow, while vcas sits near vdd and holds the diode's cascodes off.
+     - serious
+     - START_FIX
+     - Rows reference_step (1.25 × the final supply current) and lfp_reference_step (1.5 ×) at every corner, and both benches at the crossings.
+   * - The DAC's own output noise is not stated, and the diode's flicker noise dominates it through the current gain of 25.5.
+     - moderate
+     - Open. A noise bench in both ranges, with the DAC's own share and the bench reference's apart, is taken with the drawing of the whole core, whose extraction it must run on.
+     - Not yet covered; a row of the pending list.
+   * - The supply sensitivity at 1 kHz is the bench reference's (409 of 413 nA/V), so the DAC's own share is not stated.
+     - moderate
+     - Open. Stated from the same noise and supply bench as the row above, with the drawing of the whole core.
+     - Not yet covered; a row of the pending list.
+   * - The crossings were run before the register was added.
+     - moderate
+     - ``make crossings`` runs again with the register and both ranges, the reference steps included.
+     - The crossings record.
+   * - A circuit fault in a drawn block reaches only that block's LVS, so cascode_gate_vss moves nothing.
+     - moderate
+     - It stays a listed miss with its true figure. Faults in blocks drawn later are planted in both the schematic and the layout script.
+     - ``[[fault]] cascode_gate_vss`` and its pending row.
+
+Local-field-potential range
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The LFP power budget left out the bench reference's own input branch of 1 uA.
+     - moderate
+     - The budget counts the bench reference as the locked power row does, the LFP bias draws at most 0.5 uA, and the limit is 7 uW.
+     - Row lfp_power; the LFP bias current in the bias note.
+   * - Nothing bounded the reference step. Every copy on vbp is empty before the reference starts, the LFP copies included.
+     - serious
+     - START_FIX
+     - Rows reference_step and lfp_reference_step at every corner.
+   * - The idle LFP units' cascodes see VSG5 instead of VSG2 in the action-potential range and age about 12 mV more, which at VSD1 = 0.1 V moves LFP full scale about 2.6 LSB.
+     - serious
+     - IDLE_FIX
+     - Rows lfp_ageing_full_scale and lfp_ageing_mid_code, the worse of stress at mid-code in either range; ``lfp_linearity`` prints VSD1 and VSD2 of an LFP diode unit and an array unit.
+   * - A change from the LFP to the action-potential range repeats the late-reference overshoot on one clk edge.
+     - serious
+     - START_FIX
+     - Rows range_change_peak and range_change at every corner.
+   * - The idle LFP line floats to vdd, so its replica switch must be gated at vdd, and its leakage reaches vbp as a gain error.
+     - moderate
+     - The replica is gated at vdd in the action-potential range. LEAK_FIX
+     - LEAK_RUN

@@ -22,11 +22,12 @@ The decoder and the 19-bit code register are synthesised together onto the kit's
 | vss | ground | |
 | iref | input | 1 uA drawn out of the pin by the chip's reference, pin at about vdd − 0.55 V |
 | code[7:0] | input | binary code, vdd logic levels, stable from 5 ns before to 5 ns after the rising clk edge that loads it (setup 5 ns, hold 5 ns) |
+| lfp | input | range, loaded with the code by the same clk edge and with the same setup and hold: 0 gives code × 100 nA (action-potential range), 1 gives code × 10 nA (local-field-potential range). rst_n clears it to 0 |
 | clk | input | write strobe of the code register, rising edge active, toggled only to load a code, 50 MHz at most |
-| rst_n | input | asynchronous reset, active low, clears the register so that every cell steers to the dump. Its release (rising edge) must come at least 10 ns before the rising clk edge of the next write (recovery) and at least 5 ns after a rising clk edge (removal) |
-| iout | output | code × 100 nA sourced into 0.2 to 0.6 V |
+| rst_n | input | asynchronous reset, active low, clears the register so that every cell steers to the dump and the range is the action-potential one. Its release (rising edge) must come at least 10 ns before the rising clk edge of the next write (recovery) and at least 5 ns after a rising clk edge (removal) |
+| iout | output | code × 100 nA, or code × 10 nA in the local-field-potential range, sourced into 0.2 to 0.6 V |
 
-The code register loads on the rising clk edge and is cleared by rst_n without clk. The flow times the port table against a 20 ns clk: code as input delays of 15 ns (maximum) and 5 ns (minimum), rst_n as 10 ns and 5 ns, so that recovery and removal are checked, and on[18:0] as output delays of 5 ns and 0 ns toward the steering cells. It fails the slack rows when static timing reports no path from the code pins, from rst_n or to the on lines.
+The code register loads on the rising clk edge and is cleared by rst_n without clk. The flow times the port table against a 20 ns clk: code and lfp as input delays of 15 ns (maximum) and 5 ns (minimum), rst_n as 10 ns and 5 ns, so that recovery and removal are checked, and on[18:0] and the registered range lfp_on as output delays of 5 ns and 0 ns toward the steering cells. It fails the slack rows when static timing reports no path from the code pins, from lfp or rst_n, or to the on lines and lfp_on.
 
 ## Results
 
