@@ -4,98 +4,15 @@ K {}
 V {}
 S {}
 E {}
+C {ipin.sym} -900 -400 0 0 {name=p1 lab=vbp}
+C {opin.sym} -880 -370 0 0 {name=p2 lab=vcas}
+C {opin.sym} -880 -340 0 0 {name=p3 lab=vswh}
+C {ipin.sym} -900 -310 0 0 {name=p4 lab=lfp}
+C {iopin.sym} -880 -280 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -880 -250 0 0 {name=p6 lab=vss}
 T {bare copies of the source
 2 x 100 nA, no cascode
-so no loop through vcas} -380 -130 0 0 0.3 0.3 {}
-T {cascoded nmos mirror
-output device held at
-the diode vds} -200 440 0 0 0.3 0.3 {}
-T {vcas diode in strong inversion
-w/l = 0.05
-vsg5 - vsg2 near 0.22 V} 340 -130 0 0 0.3 0.3 {}
-T {vswh branch, 100 nA
-long pmos and nmos diodes} 740 440 0 0 0.3 0.3 {}
-T {decap on vswh
-holds it while
-19 drivers switch} 1100 260 0 0 0.3 0.3 {}
-N -260 -60 -260 -30 {}
-N -260 0 -200 0 {}
-N 20 -60 20 -30 {}
-N 20 0 80 0 {}
-N -340 0 -300 0 {}
-N -60 0 -20 0 {}
-N -260 30 -260 70 {}
-N -260 70 20 70 {}
-N 20 30 20 70 {}
-N 20 70 20 100 {}
-N 20 100 20 130 {}
-N 20 130 20 190 {}
-N -40 220 -20 220 {}
-N -40 130 -40 220 {}
-N -40 130 20 130 {}
-N 20 100 180 100 {}
-N 120 160 120 180 {}
-N 20 250 20 290 {}
-N 20 290 20 330 {}
-N -40 360 -20 360 {}
-N -40 290 -40 360 {}
-N -40 290 20 290 {}
-N -100 290 -40 290 {}
-N 20 220 80 220 {}
-N 20 360 80 360 {}
-N 20 390 20 420 {}
-N 420 -60 420 -30 {}
-N 420 0 480 0 {}
-N 360 0 380 0 {}
-N 360 0 360 70 {}
-N 360 70 420 70 {}
-N 420 30 420 70 {}
-N 420 70 420 100 {}
-N 420 100 420 190 {}
-N 420 100 580 100 {}
-N 520 160 520 180 {}
-N 340 220 380 220 {}
-N 420 250 420 290 {}
-N 420 290 420 330 {}
-N 420 290 520 290 {}
-N 340 360 380 360 {}
-N 420 220 480 220 {}
-N 420 360 480 360 {}
-N 420 390 420 420 {}
-N 820 -60 820 -30 {}
-N 820 0 880 0 {}
-N 740 0 780 0 {}
-N 820 30 820 80 {}
-N 820 80 820 130 {}
-N 820 80 920 80 {}
-N 820 190 820 260 {}
-N 820 260 820 330 {}
-N 760 160 780 160 {}
-N 760 160 760 260 {}
-N 760 260 760 360 {}
-N 760 360 780 360 {}
-N 760 260 820 260 {}
-N 820 260 920 260 {}
-N 820 160 880 160 {}
-N 820 360 880 360 {}
-N 820 390 820 420 {}
-N 1180 100 1180 130 {}
-N 1100 160 1140 160 {}
-N 1180 160 1240 160 {}
-N 1180 190 1180 220 {}
-C {ipin.sym} -600 -200 0 0 {name=p1 lab=vbp}
-C {opin.sym} -580 -170 0 0 {name=p2 lab=vcas}
-C {opin.sym} -580 -140 0 0 {name=p3 lab=vswh}
-C {iopin.sym} -580 -110 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -580 -80 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 0 0 0 {name=xmb2
-l=7u
-w=0.84u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
+so no loop through vcas} -120 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=xmb1
 l=7u
 w=0.84u
@@ -104,79 +21,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-C {lab_pin.sym} -260 -60 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -200 0 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 80 0 0 1 {name=l4 lab=vdd}
-C {lab_pin.sym} -340 0 0 0 {name=l5 lab=vbp}
-C {lab_pin.sym} -60 0 0 0 {name=l6 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=xmn2
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=""
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=xmn1
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=""
-}
-C {lab_pin.sym} 180 100 0 1 {name=l7 lab=nb}
-C {sg13g2_pr/cap_cpara.sym} 120 130 0 0 {name=xcb
-model=cparasitic
-C=2f
-spiceprefix=""
-}
-C {lab_pin.sym} 120 180 0 1 {name=l8 lab=vss}
-C {lab_pin.sym} -100 290 0 0 {name=l9 lab=nx}
-C {lab_pin.sym} 80 220 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 80 360 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 20 420 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=xm5
-l=6u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
-C {lab_pin.sym} 420 -60 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 480 0 0 1 {name=l14 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 220 0 0 {name=xmn4
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=""
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=xmn3
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=""
-}
-C {lab_pin.sym} 580 100 0 1 {name=l15 lab=vcas}
-C {sg13g2_pr/cap_cpara.sym} 520 130 0 0 {name=xcc
-model=cparasitic
-C=5f
-spiceprefix=""
-}
-C {lab_pin.sym} 520 180 0 1 {name=l16 lab=vss}
-C {lab_pin.sym} 340 220 0 0 {name=l17 lab=nb}
-C {lab_pin.sym} 520 290 0 1 {name=l18 lab=ny}
-C {lab_pin.sym} 340 360 0 0 {name=l19 lab=nx}
-C {lab_pin.sym} 480 220 0 1 {name=l20 lab=vss}
-C {lab_pin.sym} 480 360 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 420 420 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=xmb3
+N 20 -30 20 -60 {}
+C {lab_pin.sym} 20 -60 0 1 {name=l1 lab=vdd}
+N 20 30 20 60 {}
+C {lab_pin.sym} 20 60 0 1 {name=l2 lab=nb}
+N -20 0 -60 0 {}
+C {lab_pin.sym} -60 0 0 0 {name=l3 lab=vbp}
+N 20 0 60 0 {}
+C {lab_pin.sym} 60 0 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=xmb2
 l=7u
 w=0.84u
 ng=1
@@ -184,10 +37,354 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-C {lab_pin.sym} 820 -60 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 880 0 0 1 {name=l24 lab=vdd}
-C {lab_pin.sym} 740 0 0 0 {name=l25 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=xmw1
+N 220 -30 220 -60 {}
+C {lab_pin.sym} 220 -60 0 1 {name=l5 lab=vdd}
+N 220 30 220 60 {}
+C {lab_pin.sym} 220 60 0 1 {name=l6 lab=nb}
+N 180 0 140 0 {}
+C {lab_pin.sym} 140 0 0 0 {name=l7 lab=vbp}
+N 220 0 260 0 {}
+C {lab_pin.sym} 260 0 0 1 {name=l8 lab=vdd}
+T {eight more copies join in the lfp range, so the stack
+keeps 100 nA: the nmos mirror stays above its low-vds
+region at fast and vcas recovers in about 10 us} 380 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=xmbl[7:0]
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 520 -30 520 -60 {}
+C {lab_pin.sym} 520 -60 0 1 {name=l9 lab=vdd}
+N 520 30 520 60 {}
+C {lab_pin.sym} 520 60 0 1 {name=l10 lab=nl}
+N 480 0 440 0 {}
+C {lab_pin.sym} 440 0 0 0 {name=l11 lab=vbp}
+N 520 0 560 0 {}
+C {lab_pin.sym} 560 0 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=xmsl
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 720 -30 720 -60 {}
+C {lab_pin.sym} 720 -60 0 1 {name=l13 lab=nl}
+N 720 30 720 60 {}
+C {lab_pin.sym} 720 60 0 1 {name=l14 lab=nb}
+N 680 0 640 0 {}
+C {lab_pin.sym} 640 0 0 0 {name=l15 lab=lfpb}
+N 720 0 760 0 {}
+C {lab_pin.sym} 760 0 0 1 {name=l16 lab=vdd}
+T {cascoded nmos mirror
+output device held at
+the diode vds} -120 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=xmn2
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 20 270 20 240 {}
+C {lab_pin.sym} 20 240 0 1 {name=l17 lab=nb}
+N 20 330 20 360 {}
+C {lab_pin.sym} 20 360 0 1 {name=l18 lab=nx}
+N -20 300 -60 300 {}
+C {lab_pin.sym} -60 300 0 0 {name=l19 lab=nb}
+N 20 300 60 300 {}
+C {lab_pin.sym} 60 300 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=xmn1
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 220 270 220 240 {}
+C {lab_pin.sym} 220 240 0 1 {name=l21 lab=nx}
+N 220 330 220 360 {}
+C {lab_pin.sym} 220 360 0 1 {name=l22 lab=vss}
+N 180 300 140 300 {}
+C {lab_pin.sym} 140 300 0 0 {name=l23 lab=nx}
+N 220 300 260 300 {}
+C {lab_pin.sym} 260 300 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=xmn4
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 420 270 420 240 {}
+C {lab_pin.sym} 420 240 0 1 {name=l25 lab=vcas}
+N 420 330 420 360 {}
+C {lab_pin.sym} 420 360 0 1 {name=l26 lab=ny}
+N 380 300 340 300 {}
+C {lab_pin.sym} 340 300 0 0 {name=l27 lab=nb}
+N 420 300 460 300 {}
+C {lab_pin.sym} 460 300 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=xmn3
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 620 270 620 240 {}
+C {lab_pin.sym} 620 240 0 1 {name=l29 lab=ny}
+N 620 330 620 360 {}
+C {lab_pin.sym} 620 360 0 1 {name=l30 lab=vss}
+N 580 300 540 300 {}
+C {lab_pin.sym} 540 300 0 0 {name=l31 lab=nx}
+N 620 300 660 300 {}
+C {lab_pin.sym} 660 300 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=xcb
+model=cparasitic
+C=2f
+spiceprefix=""
+}
+N 800 270 800 240 {}
+C {lab_pin.sym} 800 240 0 1 {name=l33 lab=nb}
+N 800 330 800 360 {}
+C {lab_pin.sym} 800 360 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 950 300 0 0 {name=xcc
+model=cparasitic
+C=5f
+spiceprefix=""
+}
+N 950 270 950 240 {}
+C {lab_pin.sym} 950 240 0 1 {name=l35 lab=vcas}
+N 950 330 950 360 {}
+C {lab_pin.sym} 950 360 0 1 {name=l36 lab=vss}
+T {action-potential range: m5 in strong
+inversion, vcas = vdd - vsg5, so
+vsd1 = vsg5 - vsg2 near 0.23 V} -120 720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=xmt5
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 20 570 20 540 {}
+C {lab_pin.sym} 20 540 0 1 {name=l37 lab=vdd}
+N 20 630 20 660 {}
+C {lab_pin.sym} 20 660 0 1 {name=l38 lab=n5}
+N -20 600 -60 600 {}
+C {lab_pin.sym} -60 600 0 0 {name=l39 lab=lfpb}
+N 20 600 60 600 {}
+C {lab_pin.sym} 60 600 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=xm5
+l=6u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 220 570 220 540 {}
+C {lab_pin.sym} 220 540 0 1 {name=l41 lab=vdd}
+N 220 630 220 660 {}
+C {lab_pin.sym} 220 660 0 1 {name=l42 lab=n5}
+N 180 600 140 600 {}
+C {lab_pin.sym} 140 600 0 0 {name=l43 lab=n5}
+N 220 600 260 600 {}
+C {lab_pin.sym} 260 600 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=xms5
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 420 570 420 540 {}
+C {lab_pin.sym} 420 540 0 1 {name=l45 lab=n5}
+N 420 630 420 660 {}
+C {lab_pin.sym} 420 660 0 1 {name=l46 lab=vcas}
+N 380 600 340 600 {}
+C {lab_pin.sym} 340 600 0 0 {name=l47 lab=lfpb}
+N 420 600 460 600 {}
+C {lab_pin.sym} 460 600 0 1 {name=l48 lab=vss}
+T {lfp range: two wide diodes in weak inversion in place of m5.
+their vsg follows vsg1 + vsg2 of the unit over the corners,
+so the diode's own cascode keeps vsd2 near 0.11 V and vsd1
+takes the rest of vsg1, which is only 0.25 V at fast.
+each idle path is tied to vdd so that no node floats.
+both ends of the pass gate, since vcas spans 0.4 to 1 V} 580 720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=xmtc
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 720 570 720 540 {}
+C {lab_pin.sym} 720 540 0 1 {name=l49 lab=vdd}
+N 720 630 720 660 {}
+C {lab_pin.sym} 720 660 0 1 {name=l50 lab=nlb}
+N 680 600 640 600 {}
+C {lab_pin.sym} 640 600 0 0 {name=l51 lab=lfp}
+N 720 600 760 600 {}
+C {lab_pin.sym} 760 600 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=xma
+l=2u
+w=60u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 920 570 920 540 {}
+C {lab_pin.sym} 920 540 0 1 {name=l53 lab=vdd}
+N 920 630 920 660 {}
+C {lab_pin.sym} 920 660 0 1 {name=l54 lab=nla}
+N 880 600 840 600 {}
+C {lab_pin.sym} 840 600 0 0 {name=l55 lab=nla}
+N 920 600 960 600 {}
+C {lab_pin.sym} 960 600 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=xmc
+l=2u
+w=50u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 1120 570 1120 540 {}
+C {lab_pin.sym} 1120 540 0 1 {name=l57 lab=nla}
+N 1120 630 1120 660 {}
+C {lab_pin.sym} 1120 660 0 1 {name=l58 lab=nlb}
+N 1080 600 1040 600 {}
+C {lab_pin.sym} 1040 600 0 0 {name=l59 lab=nlb}
+N 1120 600 1160 600 {}
+C {lab_pin.sym} 1160 600 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=xmpn
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 1320 570 1320 540 {}
+C {lab_pin.sym} 1320 540 0 1 {name=l61 lab=nlb}
+N 1320 630 1320 660 {}
+C {lab_pin.sym} 1320 660 0 1 {name=l62 lab=vcas}
+N 1280 600 1240 600 {}
+C {lab_pin.sym} 1240 600 0 0 {name=l63 lab=lfp}
+N 1320 600 1360 600 {}
+C {lab_pin.sym} 1360 600 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=xmpp
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 1520 570 1520 540 {}
+C {lab_pin.sym} 1520 540 0 1 {name=l65 lab=nlb}
+N 1520 630 1520 660 {}
+C {lab_pin.sym} 1520 660 0 1 {name=l66 lab=vcas}
+N 1480 600 1440 600 {}
+C {lab_pin.sym} 1440 600 0 0 {name=l67 lab=lfpb}
+N 1520 600 1560 600 {}
+C {lab_pin.sym} 1560 600 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=xmip
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 1720 570 1720 540 {}
+C {lab_pin.sym} 1720 540 0 1 {name=l69 lab=vdd}
+N 1720 630 1720 660 {}
+C {lab_pin.sym} 1720 660 0 1 {name=l70 lab=lfpb}
+N 1680 600 1640 600 {}
+C {lab_pin.sym} 1640 600 0 0 {name=l71 lab=lfp}
+N 1720 600 1760 600 {}
+C {lab_pin.sym} 1760 600 0 1 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 600 0 0 {name=xmin
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 1920 570 1920 540 {}
+C {lab_pin.sym} 1920 540 0 1 {name=l73 lab=lfpb}
+N 1920 630 1920 660 {}
+C {lab_pin.sym} 1920 660 0 1 {name=l74 lab=vss}
+N 1880 600 1840 600 {}
+C {lab_pin.sym} 1840 600 0 0 {name=l75 lab=lfp}
+N 1920 600 1960 600 {}
+C {lab_pin.sym} 1960 600 0 1 {name=l76 lab=vss}
+T {vswh branch, 100 nA in both ranges
+long pmos and nmos diodes} -120 1020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=xmb3
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 20 870 20 840 {}
+C {lab_pin.sym} 20 840 0 1 {name=l77 lab=vdd}
+N 20 930 20 960 {}
+C {lab_pin.sym} 20 960 0 1 {name=l78 lab=vswh}
+N -20 900 -60 900 {}
+C {lab_pin.sym} -60 900 0 0 {name=l79 lab=vbp}
+N 20 900 60 900 {}
+C {lab_pin.sym} 60 900 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=xmwl[8:0]
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 220 870 220 840 {}
+C {lab_pin.sym} 220 840 0 1 {name=l81 lab=vdd}
+N 220 930 220 960 {}
+C {lab_pin.sym} 220 960 0 1 {name=l82 lab=nwl}
+N 180 900 140 900 {}
+C {lab_pin.sym} 140 900 0 0 {name=l83 lab=vbp}
+N 220 900 260 900 {}
+C {lab_pin.sym} 260 900 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=xmswl
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 420 870 420 840 {}
+C {lab_pin.sym} 420 840 0 1 {name=l85 lab=nwl}
+N 420 930 420 960 {}
+C {lab_pin.sym} 420 960 0 1 {name=l86 lab=vswh}
+N 380 900 340 900 {}
+C {lab_pin.sym} 340 900 0 0 {name=l87 lab=lfpb}
+N 420 900 460 900 {}
+C {lab_pin.sym} 460 900 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=xmw1
 l=10u
 w=0.3u
 ng=1
@@ -195,7 +392,15 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=xmw2
+N 620 870 620 840 {}
+C {lab_pin.sym} 620 840 0 1 {name=l89 lab=vswh}
+N 620 930 620 960 {}
+C {lab_pin.sym} 620 960 0 1 {name=l90 lab=nw}
+N 580 900 540 900 {}
+C {lab_pin.sym} 540 900 0 0 {name=l91 lab=nw}
+N 620 900 660 900 {}
+C {lab_pin.sym} 660 900 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=xmw2
 l=20u
 w=0.3u
 ng=1
@@ -203,12 +408,18 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-C {lab_pin.sym} 920 80 0 1 {name=l26 lab=vswh}
-C {lab_pin.sym} 920 260 0 1 {name=l27 lab=nw}
-C {lab_pin.sym} 880 160 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 880 360 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 820 420 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 160 0 0 {name=xmcw
+N 820 870 820 840 {}
+C {lab_pin.sym} 820 840 0 1 {name=l93 lab=nw}
+N 820 930 820 960 {}
+C {lab_pin.sym} 820 960 0 1 {name=l94 lab=vss}
+N 780 900 740 900 {}
+C {lab_pin.sym} 740 900 0 0 {name=l95 lab=nw}
+N 820 900 860 900 {}
+C {lab_pin.sym} 860 900 0 1 {name=l96 lab=vss}
+T {decap on vswh
+holds it while
+19 drivers switch} 980 1020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 900 0 0 {name=xmcw
 l=5u
 w=5u
 ng=1
@@ -216,7 +427,129 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-C {lab_pin.sym} 1180 100 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 1100 160 0 0 {name=l32 lab=vswh}
-C {lab_pin.sym} 1240 160 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 1180 220 0 1 {name=l34 lab=vss}
+N 1120 870 1120 840 {}
+C {lab_pin.sym} 1120 840 0 1 {name=l97 lab=vss}
+N 1120 930 1120 960 {}
+C {lab_pin.sym} 1120 960 0 1 {name=l98 lab=vss}
+N 1080 900 1040 900 {}
+C {lab_pin.sym} 1040 900 0 0 {name=l99 lab=vswh}
+N 1120 900 1160 900 {}
+C {lab_pin.sym} 1160 900 0 1 {name=l100 lab=vss}
+T {start path. a cascoded replica of one unit (xmr1, xmr2) is set against 2/3 of a bare copy
+(xmd1 into three nmos diodes, two of them mirrored). while the cascodes conduct, the replica
+wins, sense sits near vdd and xmst has vgs of -0.26 V or lower at every corner, so the bias keeps
+no loop. when vcas holds the cascodes off, as after a reference start or the change from the lfp
+range, sense falls and xmst pulls vcas down until the replica conducts again. xmsm limits that
+to a few hundred copies' current, and to nothing while there is no reference} -120 1320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=xmr1
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 20 1170 20 1140 {}
+C {lab_pin.sym} 20 1140 0 1 {name=l101 lab=vdd}
+N 20 1230 20 1260 {}
+C {lab_pin.sym} 20 1260 0 1 {name=l102 lab=nrep}
+N -20 1200 -60 1200 {}
+C {lab_pin.sym} -60 1200 0 0 {name=l103 lab=vbp}
+N 20 1200 60 1200 {}
+C {lab_pin.sym} 60 1200 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=xmr2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 20 1470 20 1440 {}
+C {lab_pin.sym} 20 1440 0 1 {name=l105 lab=nrep}
+N 20 1530 20 1560 {}
+C {lab_pin.sym} 20 1560 0 1 {name=l106 lab=sense}
+N -20 1500 -60 1500 {}
+C {lab_pin.sym} -60 1500 0 0 {name=l107 lab=vcas}
+N 20 1500 60 1500 {}
+C {lab_pin.sym} 60 1500 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=xmd1
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 320 1170 320 1140 {}
+C {lab_pin.sym} 320 1140 0 1 {name=l109 lab=vdd}
+N 320 1230 320 1260 {}
+C {lab_pin.sym} 320 1260 0 1 {name=l110 lab=nref}
+N 280 1200 240 1200 {}
+C {lab_pin.sym} 240 1200 0 0 {name=l111 lab=vbp}
+N 320 1200 360 1200 {}
+C {lab_pin.sym} 360 1200 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=xmd[2:0]
+l=24u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 320 1470 320 1440 {}
+C {lab_pin.sym} 320 1440 0 1 {name=l113 lab=nref}
+N 320 1530 320 1560 {}
+C {lab_pin.sym} 320 1560 0 1 {name=l114 lab=vss}
+N 280 1500 240 1500 {}
+C {lab_pin.sym} 240 1500 0 0 {name=l115 lab=nref}
+N 320 1500 360 1500 {}
+C {lab_pin.sym} 360 1500 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=xmds[1:0]
+l=24u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 620 1470 620 1440 {}
+C {lab_pin.sym} 620 1440 0 1 {name=l117 lab=sense}
+N 620 1530 620 1560 {}
+C {lab_pin.sym} 620 1560 0 1 {name=l118 lab=vss}
+N 580 1500 540 1500 {}
+C {lab_pin.sym} 540 1500 0 0 {name=l119 lab=nref}
+N 620 1500 660 1500 {}
+C {lab_pin.sym} 660 1500 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=xmst
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 920 1170 920 1140 {}
+C {lab_pin.sym} 920 1140 0 1 {name=l121 lab=vcas}
+N 920 1230 920 1260 {}
+C {lab_pin.sym} 920 1260 0 1 {name=l122 lab=nstart}
+N 880 1200 840 1200 {}
+C {lab_pin.sym} 840 1200 0 0 {name=l123 lab=sense}
+N 920 1200 960 1200 {}
+C {lab_pin.sym} 960 1200 0 1 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=xmsm
+l=1u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 920 1470 920 1440 {}
+C {lab_pin.sym} 920 1440 0 1 {name=l125 lab=nstart}
+N 920 1530 920 1560 {}
+C {lab_pin.sym} 920 1560 0 1 {name=l126 lab=vss}
+N 880 1500 840 1500 {}
+C {lab_pin.sym} 840 1500 0 0 {name=l127 lab=nref}
+N 920 1500 960 1500 {}
+C {lab_pin.sym} 960 1500 0 1 {name=l128 lab=vss}

@@ -4,27 +4,14 @@ K {}
 V {}
 S {}
 E {}
+C {iopin.sym} -600 -300 0 0 {name=p1 lab=cellm}
+C {iopin.sym} -600 -270 0 0 {name=p2 lab=celll}
+C {iopin.sym} -600 -240 0 0 {name=p3 lab=vbp}
+C {ipin.sym} -620 -210 0 0 {name=p4 lab=lfp}
+C {iopin.sym} -600 -180 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -600 -150 0 0 {name=p6 lab=vss}
 T {always-on output switch
 replica closes the diode} -120 110 0 0 0.3 0.3 {}
-T {off replica of the dump switch,
-gate on vdd: its source sits
-at the diode level, where a
-gate on vswh leaks} 200 110 0 0 0.3 0.3 {}
-N 20 -60 20 -30 {}
-N 20 -60 140 -60 {}
-N 140 -60 260 -60 {}
-N 260 -60 260 -30 {}
-N 140 -100 140 -60 {}
-N 20 0 80 0 {}
-N 200 0 260 0 {}
-N -60 0 -20 0 {}
-N 300 0 340 0 {}
-N 20 30 20 70 {}
-N 260 30 260 70 {}
-C {iopin.sym} -260 -120 0 0 {name=p1 lab=cell}
-C {iopin.sym} -260 -90 0 0 {name=p2 lab=vbp}
-C {iopin.sym} -260 -30 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -260 0 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=xmsr
 l=0.13u
 w=2u
@@ -33,7 +20,19 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 0 0 1 {name=xmsd
+N 20 -30 20 -60 {}
+C {lab_pin.sym} 20 -60 0 1 {name=l1 lab=cellm}
+N 20 30 20 60 {}
+C {lab_pin.sym} 20 60 0 1 {name=l2 lab=vbp}
+N -20 0 -60 0 {}
+C {lab_pin.sym} -60 0 0 0 {name=l3 lab=vss}
+N 20 0 60 0 {}
+C {lab_pin.sym} 60 0 0 1 {name=l4 lab=vdd}
+T {off replica of the dump switch,
+gate on vdd: its source sits
+at the diode level, where a
+gate on vswh leaks} 180 110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=xmsd
 l=0.13u
 w=2u
 ng=1
@@ -41,10 +40,117 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-C {lab_pin.sym} 140 -100 0 1 {name=l1 lab=cell}
-C {lab_pin.sym} 80 0 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 200 0 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} -60 0 0 0 {name=l4 lab=vss}
-C {lab_pin.sym} 340 0 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 20 70 0 1 {name=l6 lab=vbp}
-C {lab_pin.sym} 260 70 0 1 {name=l7 lab=vss}
+N 320 -30 320 -60 {}
+C {lab_pin.sym} 320 -60 0 1 {name=l5 lab=cellm}
+N 320 30 320 60 {}
+C {lab_pin.sym} 320 60 0 1 {name=l6 lab=vss}
+N 280 0 240 0 {}
+C {lab_pin.sym} 240 0 0 0 {name=l7 lab=vdd}
+N 320 0 360 0 {}
+C {lab_pin.sym} 360 0 0 1 {name=l8 lab=vdd}
+T {lfp line replica: two legs in series,
+each two output switches in parallel,
+the middle held at vss while off.
+the idle line floats up to vdd, where
+one switch at vgs = 0 leaks about
+2 nA into vbp at fast (0.2 % of gain)} -120 410 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=xmlr[1:0]
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 20 270 20 240 {}
+C {lab_pin.sym} 20 240 0 1 {name=l9 lab=celll}
+N 20 330 20 360 {}
+C {lab_pin.sym} 20 360 0 1 {name=l10 lab=nmid}
+N -20 300 -60 300 {}
+C {lab_pin.sym} -60 300 0 0 {name=l11 lab=gl}
+N 20 300 60 300 {}
+C {lab_pin.sym} 60 300 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=xmlv[1:0]
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 320 270 320 240 {}
+C {lab_pin.sym} 320 240 0 1 {name=l13 lab=nmid}
+N 320 330 320 360 {}
+C {lab_pin.sym} 320 360 0 1 {name=l14 lab=vbp}
+N 280 300 240 300 {}
+C {lab_pin.sym} 240 300 0 0 {name=l15 lab=gl}
+N 320 300 360 300 {}
+C {lab_pin.sym} 360 300 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=xmlt
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 620 270 620 240 {}
+C {lab_pin.sym} 620 240 0 1 {name=l17 lab=nmid}
+N 620 330 620 360 {}
+C {lab_pin.sym} 620 360 0 1 {name=l18 lab=vss}
+N 580 300 540 300 {}
+C {lab_pin.sym} 540 300 0 0 {name=l19 lab=gl}
+N 620 300 660 300 {}
+C {lab_pin.sym} 660 300 0 1 {name=l20 lab=vss}
+T {off dump replica
+of the lfp line} 780 410 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=xmld
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 920 270 920 240 {}
+C {lab_pin.sym} 920 240 0 1 {name=l21 lab=celll}
+N 920 330 920 360 {}
+C {lab_pin.sym} 920 360 0 1 {name=l22 lab=vss}
+N 880 300 840 300 {}
+C {lab_pin.sym} 840 300 0 0 {name=l23 lab=vdd}
+N 920 300 960 300 {}
+C {lab_pin.sym} 960 300 0 1 {name=l24 lab=vdd}
+T {full-swing gate from lfp,
+low in the lfp range} -120 710 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=xmgp
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 20 570 20 540 {}
+C {lab_pin.sym} 20 540 0 1 {name=l25 lab=vdd}
+N 20 630 20 660 {}
+C {lab_pin.sym} 20 660 0 1 {name=l26 lab=gl}
+N -20 600 -60 600 {}
+C {lab_pin.sym} -60 600 0 0 {name=l27 lab=lfp}
+N 20 600 60 600 {}
+C {lab_pin.sym} 60 600 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=xmgn
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 320 570 320 540 {}
+C {lab_pin.sym} 320 540 0 1 {name=l29 lab=gl}
+N 320 630 320 660 {}
+C {lab_pin.sym} 320 660 0 1 {name=l30 lab=vss}
+N 280 600 240 600 {}
+C {lab_pin.sym} 240 600 0 0 {name=l31 lab=lfp}
+N 320 600 360 600 {}
+C {lab_pin.sym} 360 600 0 1 {name=l32 lab=vss}

@@ -1,14 +1,14 @@
 * idac_core: unit array, input diode, cascode bias and 19 steering cells
 
-.subckt idac_core vdd vss iref iout on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
+.subckt idac_core vdd vss iref iout lfp on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18
 
-* array, with the input diode's ten units on cellm
+* array, with the input diode's ten units on cellm and its ninety range units on celll
 xarray vdd vss iref vcas cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14
-+ cell15 cell16 cell17 cell18 cellm idac_array
++ cell15 cell16 cell17 cell18 cellm celll idac_array
 
 * diode closure and bias
-xmirror cellm iref vdd vss idac_mirror
-xbias iref vcas vswh vdd vss idac_bias
+xmirror cellm celll iref lfp vdd vss idac_mirror
+xbias iref vcas vswh lfp vdd vss idac_bias
 
 * binary bits
 xsw0 on0 cell0 iout vswh vdd vss idac_switch

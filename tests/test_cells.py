@@ -26,24 +26,70 @@ CELLS = {
         "xcg gout vss cparasitic c=1f",
         "xcd gdump vss cparasitic c=1f",
     ]),
-    "idac_mirror": ("cell vbp vdd vss", [
-        "xmsr vbp vss cell vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-        "xmsd vss vdd cell vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+    "idac_mirror": ("cellm celll vbp lfp vdd vss", [
+        "xmsr vbp vss cellm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xmsd vss vdd cellm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xmlr[1] nmid gl celll vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xmlr[0] nmid gl celll vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xmlv[1] vbp gl nmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xmlv[0] vbp gl nmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xmlt nmid gl vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1",
+        "xmld vss vdd celll vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xmgp gl lfp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1",
+        "xmgn gl lfp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
     ]),
-    "idac_bias": ("vbp vcas vswh vdd vss", [
+    "idac_bias": ("vbp vcas vswh lfp vdd vss", [
         "xmb1 nb vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
         "xmb2 nb vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
-        "xmn1 nx nx vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
+        "xmbl[7] nl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmbl[6] nl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmbl[5] nl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmbl[4] nl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmbl[3] nl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmbl[2] nl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmbl[1] nl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmbl[0] nl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmsl nb lfpb nl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1",
         "xmn2 nb nb nx vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
-        "xmn3 ny nx vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
+        "xmn1 nx nx vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
         "xmn4 vcas nb ny vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
-        "xm5 vcas vcas vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 m=1",
+        "xmn3 ny nx vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1",
+        "xcb nb vss cparasitic C=2f",
+        "xcc vcas vss cparasitic C=5f",
+        "xmt5 n5 lfpb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1",
+        "xm5 n5 n5 vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 m=1",
+        "xms5 n5 lfpb vcas vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "xmtc nlb lfp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1",
+        "xma nla nla vdd vdd sg13_lv_pmos w=60u l=2u ng=6 m=1",
+        "xmc nlb nlb nla vdd sg13_lv_pmos w=50u l=2u ng=5 m=1",
+        "xmpn nlb lfp vcas vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "xmpp vcas lfpb nlb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+        "xmip lfpb lfp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1",
+        "xmin lfpb lfp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
         "xmb3 vswh vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmwl[8] nwl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmwl[7] nwl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmwl[6] nwl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmwl[5] nwl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmwl[4] nwl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmwl[3] nwl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmwl[2] nwl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmwl[1] nwl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmwl[0] nwl vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmswl vswh lfpb nwl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1",
         "xmw1 nw nw vswh vdd sg13_lv_pmos w=0.3u l=10u ng=1 m=1",
         "xmw2 nw nw vss vss sg13_lv_nmos w=0.3u l=20u ng=1 m=1",
         "xmcw vss vswh vss vss sg13_lv_nmos w=5u l=5u ng=1 m=1",
-        "xcb nb vss cparasitic c=2f",
-        "xcc vcas vss cparasitic c=5f",
+        "xmr1 nrep vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmr2 sense vcas nrep vdd sg13_lv_pmos w=2u l=2u ng=1 m=1",
+        "xmd1 nref vbp vdd vdd sg13_lv_pmos w=0.84u l=7u ng=1 m=1",
+        "xmd[2] nref nref vss vss sg13_lv_nmos w=0.15u l=24u ng=1 m=1",
+        "xmd[1] nref nref vss vss sg13_lv_nmos w=0.15u l=24u ng=1 m=1",
+        "xmd[0] nref nref vss vss sg13_lv_nmos w=0.15u l=24u ng=1 m=1",
+        "xmds[1] sense nref vss vss sg13_lv_nmos w=0.15u l=24u ng=1 m=1",
+        "xmds[0] sense nref vss vss sg13_lv_nmos w=0.15u l=24u ng=1 m=1",
+        "xmst nstart sense vcas vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1",
+        "xmsm nstart nref vss vss sg13_lv_nmos w=6u l=1u ng=1 m=1",
     ]),
 }
 
@@ -129,3 +175,48 @@ def test_unwritten_netlist_fails(tmp_path):
     assert result.returncode != 0
     assert "was not written" in result.stderr
     assert not list(build.glob("*.spice"))
+
+
+def devices_of(netlists, cell):
+    return [device(line) for line in statements(netlists[cell])[1:-1]]
+
+
+def size(entry):
+    parameters = dict(entry[3])
+    return parameters.get("w"), parameters.get("l")
+
+
+def test_every_copy_on_vbp_is_drawn_like_the_unit_source(netlists):
+    source = size(next(entry for entry in devices_of(netlists, "idac_unit") if entry[0] == "xm1"))
+    copies = [entry for entry in devices_of(netlists, "idac_bias") if entry[1][1] == "vbp"]
+    assert len(copies) == 22
+    assert {size(entry) for entry in copies} == {source}
+
+
+def test_no_device_shares_a_mismatch_draw(netlists):
+    for cell in CELLS:
+        assert {dict(entry[3]).get("m") for entry in devices_of(netlists, cell)} <= {"1", None}
+
+
+def test_replica_switches_match_the_steering_switch(netlists):
+    steering = size(next(entry for entry in devices_of(netlists, "idac_switch") if entry[0] == "xmso"))
+    replicas = [entry for entry in devices_of(netlists, "idac_mirror") if entry[-2] == "sg13_lv_pmos"
+                and not entry[0].startswith("xmg")]
+    assert len(replicas) == 7
+    assert {size(entry) for entry in replicas} == {steering}
+
+
+def gate_of(netlist, name):
+    return next(entry for entry in (device(line) for line in statements(netlist)[1:-1]) if entry[0] == name)[1][1]
+
+
+def test_replica_fault_gates_the_always_on_switch_off(tmp_path):
+    cells = copy_cells(tmp_path / "cells")
+    patch = ROOT / "tests" / "faults" / "mirror_replica_gate_vdd.patch"
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
+    build = tmp_path / "build"
+    result = make(f"CELLS_DIR={cells}", f"CELLS_BUILD={build}", home=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    netlist = (build / "idac_mirror.spice").read_text()
+    assert gate_of(netlist, "xmsr") == "vdd"
+    assert gate_of(netlist, "xmlr[0]") == "gl"
