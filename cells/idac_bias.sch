@@ -48,7 +48,7 @@ C {lab_pin.sym} 260 0 0 1 {name=l8 lab=vdd}
 T {eight more copies join in the lfp range, so the stack
 keeps 100 nA: the nmos mirror stays above its low-vds
 region at fast and vcas recovers in about 10 us} 380 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=xmbl[7:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=xmbl0
 l=7u
 w=0.84u
 ng=1
@@ -352,7 +352,7 @@ N -20 900 -60 900 {}
 C {lab_pin.sym} -60 900 0 0 {name=l79 lab=vbp}
 N 20 900 60 900 {}
 C {lab_pin.sym} 60 900 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=xmwl[8:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=xmwl0
 l=7u
 w=0.84u
 ng=1
@@ -489,7 +489,7 @@ N 280 1200 240 1200 {}
 C {lab_pin.sym} 240 1200 0 0 {name=l111 lab=vbp}
 N 320 1200 360 1200 {}
 C {lab_pin.sym} 360 1200 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=xmd[2:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=xmnd0
 l=24u
 w=0.15u
 ng=1
@@ -505,7 +505,7 @@ N 280 1500 240 1500 {}
 C {lab_pin.sym} 240 1500 0 0 {name=l115 lab=nref}
 N 320 1500 360 1500 {}
 C {lab_pin.sym} 360 1500 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=xmds[1:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=xmns0
 l=24u
 w=0.15u
 ng=1
@@ -553,3 +553,227 @@ N 880 1500 840 1500 {}
 C {lab_pin.sym} 840 1500 0 0 {name=l127 lab=nref}
 N 920 1500 960 1500 {}
 C {lab_pin.sym} 960 1500 0 1 {name=l128 lab=vss}
+T {xmbl1 to xmbl7: copies of xmbl0 on the same nets, each its own device
+so that each draws its own mismatch} 500 1670 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1800 0 0 {name=xmbl1
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 520 1830 0 1 {name=lc1 lab=nl}
+C {lab_pin.sym} 480 1800 0 0 {name=lc2 lab=vbp}
+C {lab_pin.sym} 520 1770 0 1 {name=lc3 lab=vdd}
+C {lab_pin.sym} 520 1800 0 1 {name=lc4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1800 0 0 {name=xmbl2
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 720 1830 0 1 {name=lc5 lab=nl}
+C {lab_pin.sym} 680 1800 0 0 {name=lc6 lab=vbp}
+C {lab_pin.sym} 720 1770 0 1 {name=lc7 lab=vdd}
+C {lab_pin.sym} 720 1800 0 1 {name=lc8 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=xmbl3
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 920 1830 0 1 {name=lc9 lab=nl}
+C {lab_pin.sym} 880 1800 0 0 {name=lc10 lab=vbp}
+C {lab_pin.sym} 920 1770 0 1 {name=lc11 lab=vdd}
+C {lab_pin.sym} 920 1800 0 1 {name=lc12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1800 0 0 {name=xmbl4
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 1120 1830 0 1 {name=lc13 lab=nl}
+C {lab_pin.sym} 1080 1800 0 0 {name=lc14 lab=vbp}
+C {lab_pin.sym} 1120 1770 0 1 {name=lc15 lab=vdd}
+C {lab_pin.sym} 1120 1800 0 1 {name=lc16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1800 0 0 {name=xmbl5
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 1320 1830 0 1 {name=lc17 lab=nl}
+C {lab_pin.sym} 1280 1800 0 0 {name=lc18 lab=vbp}
+C {lab_pin.sym} 1320 1770 0 1 {name=lc19 lab=vdd}
+C {lab_pin.sym} 1320 1800 0 1 {name=lc20 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=xmbl6
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 1520 1830 0 1 {name=lc21 lab=nl}
+C {lab_pin.sym} 1480 1800 0 0 {name=lc22 lab=vbp}
+C {lab_pin.sym} 1520 1770 0 1 {name=lc23 lab=vdd}
+C {lab_pin.sym} 1520 1800 0 1 {name=lc24 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1800 0 0 {name=xmbl7
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 1720 1830 0 1 {name=lc25 lab=nl}
+C {lab_pin.sym} 1680 1800 0 0 {name=lc26 lab=vbp}
+C {lab_pin.sym} 1720 1770 0 1 {name=lc27 lab=vdd}
+C {lab_pin.sym} 1720 1800 0 1 {name=lc28 lab=vdd}
+T {xmwl1 to xmwl8: copies of xmwl0 on the same nets, each its own device
+so that each draws its own mismatch} 200 1870 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=xmwl1
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 220 2030 0 1 {name=lc29 lab=nwl}
+C {lab_pin.sym} 180 2000 0 0 {name=lc30 lab=vbp}
+C {lab_pin.sym} 220 1970 0 1 {name=lc31 lab=vdd}
+C {lab_pin.sym} 220 2000 0 1 {name=lc32 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2000 0 0 {name=xmwl2
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 420 2030 0 1 {name=lc33 lab=nwl}
+C {lab_pin.sym} 380 2000 0 0 {name=lc34 lab=vbp}
+C {lab_pin.sym} 420 1970 0 1 {name=lc35 lab=vdd}
+C {lab_pin.sym} 420 2000 0 1 {name=lc36 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=xmwl3
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 620 2030 0 1 {name=lc37 lab=nwl}
+C {lab_pin.sym} 580 2000 0 0 {name=lc38 lab=vbp}
+C {lab_pin.sym} 620 1970 0 1 {name=lc39 lab=vdd}
+C {lab_pin.sym} 620 2000 0 1 {name=lc40 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=xmwl4
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 820 2030 0 1 {name=lc41 lab=nwl}
+C {lab_pin.sym} 780 2000 0 0 {name=lc42 lab=vbp}
+C {lab_pin.sym} 820 1970 0 1 {name=lc43 lab=vdd}
+C {lab_pin.sym} 820 2000 0 1 {name=lc44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2000 0 0 {name=xmwl5
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 1020 2030 0 1 {name=lc45 lab=nwl}
+C {lab_pin.sym} 980 2000 0 0 {name=lc46 lab=vbp}
+C {lab_pin.sym} 1020 1970 0 1 {name=lc47 lab=vdd}
+C {lab_pin.sym} 1020 2000 0 1 {name=lc48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=xmwl6
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 1220 2030 0 1 {name=lc49 lab=nwl}
+C {lab_pin.sym} 1180 2000 0 0 {name=lc50 lab=vbp}
+C {lab_pin.sym} 1220 1970 0 1 {name=lc51 lab=vdd}
+C {lab_pin.sym} 1220 2000 0 1 {name=lc52 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=xmwl7
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 1420 2030 0 1 {name=lc53 lab=nwl}
+C {lab_pin.sym} 1380 2000 0 0 {name=lc54 lab=vbp}
+C {lab_pin.sym} 1420 1970 0 1 {name=lc55 lab=vdd}
+C {lab_pin.sym} 1420 2000 0 1 {name=lc56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2000 0 0 {name=xmwl8
+l=7u
+w=0.84u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 1620 2030 0 1 {name=lc57 lab=nwl}
+C {lab_pin.sym} 1580 2000 0 0 {name=lc58 lab=vbp}
+C {lab_pin.sym} 1620 1970 0 1 {name=lc59 lab=vdd}
+C {lab_pin.sym} 1620 2000 0 1 {name=lc60 lab=vdd}
+T {xmnd1 to xmnd2: copies of xmnd0 on the same nets, each its own device
+so that each draws its own mismatch} 300 2070 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=xmnd1
+l=24u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {lab_pin.sym} 320 2170 0 1 {name=lc61 lab=nref}
+C {lab_pin.sym} 280 2200 0 0 {name=lc62 lab=nref}
+C {lab_pin.sym} 320 2230 0 1 {name=lc63 lab=vss}
+C {lab_pin.sym} 320 2200 0 1 {name=lc64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2200 0 0 {name=xmnd2
+l=24u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {lab_pin.sym} 520 2170 0 1 {name=lc65 lab=nref}
+C {lab_pin.sym} 480 2200 0 0 {name=lc66 lab=nref}
+C {lab_pin.sym} 520 2230 0 1 {name=lc67 lab=vss}
+C {lab_pin.sym} 520 2200 0 1 {name=lc68 lab=vss}
+T {xmns1: a copy of xmns0 on the same nets, its own device
+so that it draws its own mismatch} 600 2270 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=xmns1
+l=24u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+C {lab_pin.sym} 620 2370 0 1 {name=lc69 lab=sense}
+C {lab_pin.sym} 580 2400 0 0 {name=lc70 lab=nref}
+C {lab_pin.sym} 620 2430 0 1 {name=lc71 lab=vss}
+C {lab_pin.sym} 620 2400 0 1 {name=lc72 lab=vss}

@@ -54,7 +54,7 @@ the middle held at vss while off.
 the idle line floats up to vdd, where
 one switch at vgs = 0 leaks about
 2 nA into vbp at fast (0.2 % of gain)} -120 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=xmlr[1:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=xmlr0
 l=0.13u
 w=2u
 ng=1
@@ -70,7 +70,7 @@ N -20 300 -60 300 {}
 C {lab_pin.sym} -60 300 0 0 {name=l11 lab=gl}
 N 20 300 60 300 {}
 C {lab_pin.sym} 60 300 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=xmlv[1:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=xmlv0
 l=0.13u
 w=2u
 ng=1
@@ -154,3 +154,31 @@ N 280 600 240 600 {}
 C {lab_pin.sym} 240 600 0 0 {name=l31 lab=lfp}
 N 320 600 360 600 {}
 C {lab_pin.sym} 360 600 0 1 {name=l32 lab=vss}
+T {xmlr1: a copy of xmlr0 on the same nets, its own device
+so that it draws its own mismatch} 0 770 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=xmlr1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 20 930 0 1 {name=lc1 lab=nmid}
+C {lab_pin.sym} -20 900 0 0 {name=lc2 lab=gl}
+C {lab_pin.sym} 20 870 0 1 {name=lc3 lab=celll}
+C {lab_pin.sym} 20 900 0 1 {name=lc4 lab=vdd}
+T {xmlv1: a copy of xmlv0 on the same nets, its own device
+so that it draws its own mismatch} 300 970 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=xmlv1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+C {lab_pin.sym} 320 1130 0 1 {name=lc5 lab=vbp}
+C {lab_pin.sym} 280 1100 0 0 {name=lc6 lab=gl}
+C {lab_pin.sym} 320 1070 0 1 {name=lc7 lab=nmid}
+C {lab_pin.sym} 320 1100 0 1 {name=lc8 lab=vdd}
