@@ -165,25 +165,13 @@ N 950 270 950 240 {}
 C {lab_pin.sym} 950 240 0 1 {name=l35 lab=vcas}
 N 950 330 950 360 {}
 C {lab_pin.sym} 950 360 0 1 {name=l36 lab=vss}
-T {action-potential range: m5 in strong
-inversion, vcas = vdd - vsg5, so
-vsd1 = vsg5 - vsg2 near 0.23 V} -120 720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=xmt5
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
-N 20 570 20 540 {}
-C {lab_pin.sym} 20 540 0 1 {name=l37 lab=vdd}
-N 20 630 20 660 {}
-C {lab_pin.sym} 20 660 0 1 {name=l38 lab=n5}
-N -20 600 -60 600 {}
-C {lab_pin.sym} -60 600 0 0 {name=l39 lab=lfpb}
-N 20 600 60 600 {}
-C {lab_pin.sym} 60 600 0 1 {name=l40 lab=vdd}
+T {m5 in strong inversion in both ranges, vcas = vdd - vsg5.
+action-potential range, 200 nA: vsd1 = vsg5 - vsg2 near 0.23 V.
+lfp range, 100 nA: vsg2 of a 10 nA unit falls more than vsg5,
+so vsd1 stays 0.22 to 0.24 V at every corner and every m1 is
+saturated, which a cascode's ageing then barely moves. at fast
+vsg1 is only 0.25 V and the diode's own cascode goes into
+triode, so the diode's vsd1 sits near vsg1 (bias note)} -120 720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=xm5
 l=6u
 w=0.3u
@@ -195,113 +183,11 @@ spiceprefix=""
 N 220 570 220 540 {}
 C {lab_pin.sym} 220 540 0 1 {name=l41 lab=vdd}
 N 220 630 220 660 {}
-C {lab_pin.sym} 220 660 0 1 {name=l42 lab=n5}
+C {lab_pin.sym} 220 660 0 1 {name=l42 lab=vcas}
 N 180 600 140 600 {}
-C {lab_pin.sym} 140 600 0 0 {name=l43 lab=n5}
+C {lab_pin.sym} 140 600 0 0 {name=l43 lab=vcas}
 N 220 600 260 600 {}
 C {lab_pin.sym} 260 600 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=xms5
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=""
-}
-N 420 570 420 540 {}
-C {lab_pin.sym} 420 540 0 1 {name=l45 lab=n5}
-N 420 630 420 660 {}
-C {lab_pin.sym} 420 660 0 1 {name=l46 lab=vcas}
-N 380 600 340 600 {}
-C {lab_pin.sym} 340 600 0 0 {name=l47 lab=lfpb}
-N 420 600 460 600 {}
-C {lab_pin.sym} 460 600 0 1 {name=l48 lab=vss}
-T {lfp range: two wide diodes in weak inversion in place of m5.
-their vsg follows vsg1 + vsg2 of the unit over the corners,
-so the diode's own cascode keeps vsd2 near 0.11 V and vsd1
-takes the rest of vsg1, which is only 0.25 V at fast.
-each idle path is tied to vdd so that no node floats.
-both ends of the pass gate, since vcas spans 0.4 to 1 V} 580 720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=xmtc
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
-N 720 570 720 540 {}
-C {lab_pin.sym} 720 540 0 1 {name=l49 lab=vdd}
-N 720 630 720 660 {}
-C {lab_pin.sym} 720 660 0 1 {name=l50 lab=nlb}
-N 680 600 640 600 {}
-C {lab_pin.sym} 640 600 0 0 {name=l51 lab=lfp}
-N 720 600 760 600 {}
-C {lab_pin.sym} 760 600 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=xma
-l=2u
-w=60u
-ng=6
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
-N 920 570 920 540 {}
-C {lab_pin.sym} 920 540 0 1 {name=l53 lab=vdd}
-N 920 630 920 660 {}
-C {lab_pin.sym} 920 660 0 1 {name=l54 lab=nla}
-N 880 600 840 600 {}
-C {lab_pin.sym} 840 600 0 0 {name=l55 lab=nla}
-N 920 600 960 600 {}
-C {lab_pin.sym} 960 600 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=xmc
-l=2u
-w=50u
-ng=5
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
-N 1120 570 1120 540 {}
-C {lab_pin.sym} 1120 540 0 1 {name=l57 lab=nla}
-N 1120 630 1120 660 {}
-C {lab_pin.sym} 1120 660 0 1 {name=l58 lab=nlb}
-N 1080 600 1040 600 {}
-C {lab_pin.sym} 1040 600 0 0 {name=l59 lab=nlb}
-N 1120 600 1160 600 {}
-C {lab_pin.sym} 1160 600 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=xmpn
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=""
-}
-N 1320 570 1320 540 {}
-C {lab_pin.sym} 1320 540 0 1 {name=l61 lab=nlb}
-N 1320 630 1320 660 {}
-C {lab_pin.sym} 1320 660 0 1 {name=l62 lab=vcas}
-N 1280 600 1240 600 {}
-C {lab_pin.sym} 1240 600 0 0 {name=l63 lab=lfp}
-N 1320 600 1360 600 {}
-C {lab_pin.sym} 1360 600 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=xmpp
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
-N 1520 570 1520 540 {}
-C {lab_pin.sym} 1520 540 0 1 {name=l65 lab=nlb}
-N 1520 630 1520 660 {}
-C {lab_pin.sym} 1520 660 0 1 {name=l66 lab=vcas}
-N 1480 600 1440 600 {}
-C {lab_pin.sym} 1440 600 0 0 {name=l67 lab=lfpb}
-N 1520 600 1560 600 {}
-C {lab_pin.sym} 1560 600 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=xmip
 l=0.13u
 w=0.3u

@@ -53,7 +53,14 @@ each two output switches in parallel,
 the middle held at vss while off.
 the idle line floats up to vdd, where
 one switch at vgs = 0 leaks about
-2 nA into vbp at fast (0.2 % of gain)} -120 410 0 0 0.3 0.3 {}
+2 nA into vbp at fast (0.2 % of gain).
+the middle's pull-down is two short nmos
+in series: in the lfp range its gate is 0
+and its leak from nmid joins the diode's
+current. at fast a 0.15/1 um device leaks
+3.5 nA (0.35 % of lfp gain), 0.15/0.13 um
+0.26 nA (the halo raises vt), two in series
+0.086 nA} -120 410 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=xmlr0
 l=0.13u
 w=2u
@@ -86,8 +93,8 @@ N 280 300 240 300 {}
 C {lab_pin.sym} 240 300 0 0 {name=l15 lab=gl}
 N 320 300 360 300 {}
 C {lab_pin.sym} 360 300 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=xmlt
-l=1u
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=xmlt0
+l=0.13u
 w=0.15u
 ng=1
 m=1
@@ -97,7 +104,7 @@ spiceprefix=""
 N 620 270 620 240 {}
 C {lab_pin.sym} 620 240 0 1 {name=l17 lab=nmid}
 N 620 330 620 360 {}
-C {lab_pin.sym} 620 360 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 620 360 0 1 {name=l18 lab=nt}
 N 580 300 540 300 {}
 C {lab_pin.sym} 540 300 0 0 {name=l19 lab=gl}
 N 620 300 660 300 {}
@@ -182,3 +189,21 @@ C {lab_pin.sym} 320 1130 0 1 {name=lc5 lab=vbp}
 C {lab_pin.sym} 280 1100 0 0 {name=lc6 lab=gl}
 C {lab_pin.sym} 320 1070 0 1 {name=lc7 lab=nmid}
 C {lab_pin.sym} 320 1100 0 1 {name=lc8 lab=vdd}
+T {xmlt1: the lower of the two
+pull-down devices of nmid} 1100 410 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=xmlt1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 1220 270 1220 240 {}
+C {lab_pin.sym} 1220 240 0 1 {name=l90 lab=nt}
+N 1220 330 1220 360 {}
+C {lab_pin.sym} 1220 360 0 1 {name=l91 lab=vss}
+N 1180 300 1140 300 {}
+C {lab_pin.sym} 1140 300 0 0 {name=l92 lab=gl}
+N 1220 300 1260 300 {}
+C {lab_pin.sym} 1260 300 0 1 {name=l93 lab=vss}
