@@ -1,7 +1,6 @@
-* lfp_linearity: decoder and core in the local-field-potential range, every code in turn as a slow staircase
+* lfp_linearity: core in the local-field-potential range, every code in turn as a slow staircase on its on lines
 .include "$ROOT/spice/idac_core.spice"
-.include "$ROOT/build/decoder/idac_decoder.spice"
-.include "$ROOT/benches/fixture.spice"
+.include "$ROOT/benches/fixture_lines.spice"
 .include "$ROOT/benches/load.spice"
 .include "$ROOT/benches/supply_dc.spice"
 .include "$ROOT/benches/linearity_codes.spice"
@@ -10,12 +9,12 @@
 vlfppin lfppin 0 {vdd}
 
 * the same staircase as the linearity bench, read at each window's end
-.options method=gear trtol=40 klu
+.options method=gear trtol=40 klu bypass=1
 
 .control
 save i(vmeas) i(vref) v(vdd) v(xcore.xarray.n1_lfp) v(xcore.celll) v(xcore.xarray.n1_array) v(xcore.cell18)
 
-* 256 windows to 5102 us, steps of 10 us at most, about 5,400 time points
+* 256 windows to 5102 us, steps of 10 us at most, about 5,200 time points
 tran 10n 5102u 0 10u
 wrdata transfer.txt i(vmeas)
 

@@ -1,7 +1,6 @@
-* linearity: decoder and core, every code in turn as a slow staircase
+* linearity: core with its on lines driven as the decoder would, every code in turn as a slow staircase
 .include "$ROOT/spice/idac_core.spice"
-.include "$ROOT/build/decoder/idac_decoder.spice"
-.include "$ROOT/benches/fixture.spice"
+.include "$ROOT/benches/fixture_lines.spice"
 .include "$ROOT/benches/load.spice"
 .include "$ROOT/benches/supply_dc.spice"
 .include "$ROOT/benches/linearity_codes.spice"
@@ -12,12 +11,12 @@ vlfppin lfppin 0 0
 * a dc sweep of the code needs gmin stepping from scratch at nearly every step, since the linearised switch
 * pair leaves a cell node no way out. in transient the node capacitances carry each step, and each code is
 * read at its window's end, so the truncation error may be loose there
-.options method=gear trtol=40 klu
+.options method=gear trtol=40 klu bypass=1
 
 .control
 save i(vmeas) i(vref) v(vdd) v(xcore.xarray.n1_mirror) v(xcore.cellm) v(xcore.xarray.n1_array) v(xcore.cell18)
 
-* 256 windows to 5102 us, steps of 10 us at most, about 5,400 time points
+* 256 windows to 5102 us, steps of 10 us at most, about 5,200 time points
 tran 10n 5102u 0 10u
 wrdata transfer.txt i(vmeas)
 

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import RANGES as RANGE_LSB  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure import linearity, ngspice, sequence, table  # noqa: E402
 
@@ -19,6 +20,9 @@ from measure import linearity, ngspice, sequence, table  # noqa: E402
 _spec = importlib.util.spec_from_file_location("population", ROOT / "model" / "population.py")
 population = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(population)
+_spec = importlib.util.spec_from_file_location("gen_codes", ROOT / "benches" / "gen_codes.py")
+gen_codes = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(gen_codes)
 
 # staircase deck, parameter prefix and the range pin's source, if the bench drives it
 RANGES = {
@@ -34,7 +38,6 @@ VOUT_HIGH = 0.6
 LINES = 19
 BITS = 4
 FULL_CODE = 255
-PINS = 8
 OUTPUT = "load"
 CURRENT = "i(vmeas)"
 PARAMETER_FILE = population.PARAMETER_FILE
@@ -190,8 +193,9 @@ def check_pin(text, vdd):
             raise MeasureError(f"the range pin is at {found[name]:g} V in the {name} run, not high")
 
 
-def pin_commands(code, vdd):
-    return [f"alter vpin{pin} dc={vdd if code >> pin & 1 else 0}" for pin in range(PINS)]
+def line_commands(code, vdd):
+    """The staircase's on-line sources set to a code, as the decoder would drive them."""
+    return [f"alter vline{line} dc={vdd if gen_codes.line_level(code, line) else 0}" for line in range(LINES)]
 
 
 def commands(tran, vdd, pin=None):
@@ -209,7 +213,7 @@ def commands(tran, vdd, pin=None):
     lines.append(f"alter rforce {FORCING}")
     for code, vout in block_runs():
         name = block_name(code, vout)
-        lines += [*pin_commands(code, vdd), f"alter vforce dc={vout}", "op", f"let {name} = {CURRENT}", f"print {name}"]
+        lines += [*line_commands(code, vdd), f"alter vforce dc={vout}", "op", f"let {name} = {CURRENT}", f"print {name}"]
         if pin:
             lines += [f"let pin_{name} = v({PIN_NODE})", f"print pin_{name}"]
     return lines
@@ -276,11 +280,17 @@ def main(argv=None):
         f"{sum_error(found, blocks):.6e} A\n")
 
     transistor_currents = code_table(folder / "transfer.txt", windows)
-    transistors = linearity.linearity(transistor_currents)
     # the model sees each code's output voltage from the staircase
     (folder / population.VOLTAGE_FILE).write_text(voltage_text(code_table(folder / "output.txt", windows)))
-    model = linearity.linearity(run_model(folder, lfp=arguments.range == "lfp"))
+    model_currents = run_model(folder, lfp=arguments.range == "lfp")
+    return compare(model_currents, transistor_currents, arguments.range)
 
+
+def compare(model_currents, transistor_currents, dac_range="ap"):
+    """Figures of the model against the transistors, in LSB of the range."""
+    lsb = RANGE_LSB[dac_range]
+    model = linearity.linearity(model_currents, lsb)
+    transistors = linearity.linearity(transistor_currents, lsb)
     return {
         "inl_error_lsb": inl_error(model, transistors),
         "model_inl_max_lsb": model["inl_max_lsb"],

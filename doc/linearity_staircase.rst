@@ -50,3 +50,50 @@ Both benches were run by ``signoff sim`` at the slow corner on the first extract
 The three DC sweeps took 8 min 2 s, the three staircases 1 min 46 s. The same comparison on the schematic array, with 5 us holds, gave figures within 0.003 LSB and the three runs took 8 min 15 s against 1 min 14 s.
 
 Edges of 200 ns replaced the first 10 ns ones, which spent a fifth of the time points on the growth of the step after each edge. On the extracted array of 13 by 27 units, nominal devices, ``signoff sim`` at typical gave 4,137 time points against 5,335, with DNL 0.00236 against 0.00236 LSB and INL 0.00280 against 0.00299 LSB. The same run at slow and fast gave DNL 0.0020 and 0.0027 LSB and INL 0.0015 and 0.0022 LSB, as with the 10 ns edges. Edges of 1 us stopped the run at typical with a time step too small on the bench reference's input node, since every pin then sits between the rails for a microsecond.
+
+Edges of 200 ns stopped the LFP staircase
+-----------------------------------------
+
+Failure. With the local-field-potential range built, ``signoff sim signoff/idac.toml lfp_linearity --corner slow`` stopped four of its eleven runs (nominal devices and mismatch samples 1, 7 and 10) with "Timestep too small ... trouble with node rin", about 60 ns into a 200 ns code edge at a carry code: 47 to 48 at 942 us in three runs, and in hand runs with other options 79 to 80, 191 to 192 and 223 to 224. The node is the bench reference's input, but the step size is chosen on every node, and the runs at typical and fast finished.
+
+Cause. While an edge is slow, the eight pins and the decoder's gates sit between the rails for a long stretch, and series stacks inside the decoder's standard cells hold nodes between two devices that are both nearly off. At 0 C the slow models give such a node almost no conductance, and the solver shrinks the step until it gives up. Edges of 1 us did the same at typical (above). This was judged from where the runs stopped and from what changed them, not proven node by node.
+
+Attempts, each a hand run of the nominal deck at slow (the built deck copied to a scratch folder, one thread): a tighter truncation tolerance (trtol 7), reltol 1e-4, 100 iterations per time point, second-order Gear, the default sparse solver in place of KLU, and steps of 5 us at most changed nothing. Trapezoidal integration, a shunt of 1e12 or 1e13 ohm from every node to ground (the rshunt option) and 1e12 ohm on the stack nodes inside the decoder's cells each passed the first failing edge and stopped at a later one (rshunt 1e11 at 1582 us, the stack resistors at 3822 us, and rshunt 1e12 in the sign-off run at 3822 us nominal and 4462 us in sample 6), so none of them was kept.
+
+Fix. ``benches/gen_codes.py`` writes the staircase with 10 ns edges again. The four failing runs of the slow corner finished with 10 ns edges in 115 to 120 s each and with 1 ns edges in 145 to 150 s each, eight side by side, with gain errors within 0.0007 % of each other. These runs were made on the bias of that time, before the change of the bias note. The time points the 200 ns edges saved are given back; the sign-off's linearity benches are rerun at every corner with the 10 ns edges.
+
+
+The staircase drives the on lines
+---------------------------------
+
+Failure. With the LFP range, the sign-off runs 81 staircases: 33 in each range, six in each model bench and three for the planted fault of the LFP line. On this machine one LFP staircase at slow with the decoder took 206 to 248 s with several side by side (``signoff sim``, ten samples), which put the staircases alone near 40 minutes of CI.
+
+Cause. A staircase spends about 15,600 Newton iterations on 5,200 time points, nearly all of them in the growth of the step after each code edge, and each iteration evaluates every device. The device evaluations took 223 of the 250 s of a hand run (``rusage`` of the nominal LFP deck at slow), about 14 ms an iteration, and the decoder's standard cells are about a fifth of the devices.
+
+Fix. The linearity and LFP linearity benches drive the 19 on lines and the range line from bench sources through 1 kohm with 10 ns edges (``benches/fixture_lines.spice``, sources typed out by ``benches/gen_codes.py`` as the decoder's definition gives them), in place of the decoder. A held code leaves the decoder's outputs at the rails, which the sources reproduce; the decoder and register stay in every transient bench, and the function benches of both ranges check them. The model benches take their block runs on the same sources. With ``bypass=1`` ngspice skips the evaluation of devices whose terminals have not moved, which cut the load time of a 402 us stretch of the staircase from 13.4 to 10.7 s with the same currents to every printed digit.
+
+Hand runs of the nominal LFP deck at slow, one thread, the built deck copied to a scratch folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Newton iterations
+     - Device load time (s)
+   * - with the decoder, 10 ns edges, several runs side by side
+     - 5,218
+     - 15,632
+     - 223
+   * - on-line sources, 10 ns edges, alone
+     - 5,214
+     - 14,795
+     - 150
+   * - on-line sources, 200 ns edges, several side by side
+     - 4,093
+     - 13,377
+     - 137
+
+Edges of 200 ns with the on-line sources finished the eleven LFP runs at slow, but stopped the nominal action-potential run at slow 60 ns into the edge from code 159 to 160 with a time step too small at rin, and edges of 1 us stopped the LFP run at 22.3 us, with the bench reference (rin) and with an ideal 1 uA sink in its place (iref). The edges stay at 10 ns.
+
+A change of the devices in the netlist changes which random numbers each device draws, so the mismatch samples after this change are new draws of the same distribution. At slow the worst LFP INL of ten samples was 0.534 LSB with the decoder (sample 1) and 0.609 LSB without it (sample 4, 200 ns edges).

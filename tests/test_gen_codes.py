@@ -11,7 +11,7 @@ _spec = importlib.util.spec_from_file_location("gen_codes", ROOT / "benches" / "
 gen_codes = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(gen_codes)
 
-_SOURCE = re.compile(r"^v(pin\d|lfppin|clkpin|rstpin) (\w+) 0 pwl\((.*)\)$")
+_SOURCE = re.compile(r"^v(pin\d|line\d+|lfppin|clkpin|rstpin) (\w+) 0 pwl\((.*)\)$")
 _STEADY = re.compile(r"^v(lfppin) (\w+) 0 0$")
 SETUP = 5e-9
 
@@ -169,10 +169,41 @@ def test_schedule_table_reads_back():
         [(code, pytest.approx(start), pytest.approx(end)) for code, start, end in gen_codes.function_schedule()]
 
 
+def on_lines(text):
+    """{line: [(time, level)]} of the on-line sources."""
+    found = {int(node[4:]): points for node, points in sources(text).items() if node.startswith("line")}
+    assert sorted(found) == list(range(19))
+    return found
+
+
+def lines_at(sources, time):
+    levels = [level(sources[line], time) for line in range(19)]
+    assert all(min(value, abs(1 - value)) < 1e-6 for value in levels), levels
+    return [round(value) for value in levels]
+
+
+def decoded(code):
+    """The decoder's on lines for a code, from its definition: four binary bits, then fifteen thermometer segments."""
+    return [code >> bit & 1 for bit in range(4)] + [int(code // 16 > segment) for segment in range(15)]
+
+
+@pytest.mark.parametrize("code, expected", [
+    (0, []), (1, [0]), (8, [3]), (15, [0, 1, 2, 3]), (16, [4]), (17, [0, 4]), (47, [0, 1, 2, 3, 4, 5]),
+    (48, [4, 5, 6]), (240, list(range(4, 19))), (255, list(range(19)))])
+def test_line_levels_of_known_codes(code, expected):
+    assert [line for line in range(19) if gen_codes.line_level(code, line)] == expected
+
+
+@pytest.mark.parametrize("code, line", [(-1, 0), (256, 0), (0, 19), (0, -1)])
+def test_line_level_outside_the_dac_fails(code, line):
+    with pytest.raises(ValueError):
+        gen_codes.line_level(code, line)
+
+
 @pytest.fixture(scope="module")
 def linearity():
     schedule = gen_codes.linearity_schedule()
-    return schedule, pins(gen_codes.sources(schedule, edge=gen_codes.LINEARITY_EDGE))
+    return schedule, on_lines(gen_codes.lines(schedule, edge=gen_codes.LINEARITY_EDGE))
 
 
 def test_linearity_visits_every_code_once_in_order(linearity):
@@ -181,12 +212,13 @@ def test_linearity_visits_every_code_once_in_order(linearity):
     assert all(earlier[2] == later[1] for earlier, later in zip(schedule, schedule[1:]))
 
 
-def test_linearity_pins_hold_each_code_up_to_its_window_end(linearity):
+def test_linearity_lines_hold_each_code_up_to_its_window_end(linearity):
     schedule, sources = linearity
+    assert lines_at(sources, 0.0) == decoded(0)
     for code, start, end in schedule[1:]:
-        assert code_at(sources, start) == code - 1
-        assert code_at(sources, start + 2 * gen_codes.LINEARITY_EDGE) == code
-        assert code_at(sources, end) == code
+        assert lines_at(sources, start) == decoded(code - 1)
+        assert lines_at(sources, start + 2 * gen_codes.LINEARITY_EDGE) == decoded(code)
+        assert lines_at(sources, end) == decoded(code)
 
 
 def test_linearity_holds_every_code_20_us(linearity):
@@ -197,12 +229,16 @@ def test_linearity_holds_every_code_20_us(linearity):
     assert schedule[-1][2] == pytest.approx(5102e-6)
 
 
-def test_linearity_edges_take_200_ns(linearity):
+def test_linearity_edges_take_10_ns(linearity):
     _, sources = linearity
+    edges = 0
     for points in sources.values():
         for (start, low), (stop, high) in zip(points, points[1:]):
             if low != high:
-                assert stop - start == pytest.approx(200e-9, abs=1e-15)
+                edges += 1
+                assert stop - start == pytest.approx(10e-9, abs=1e-15)
+    # the four bits toggle 255, 127, 63 and 31 times, and each segment rises once
+    assert edges == 255 + 127 + 63 + 31 + 15
 
 
 # the lfp pin

@@ -116,6 +116,29 @@ def test_inl_error_takes_each_worst(model_bow, transistor_bow):
     assert bench.inl_error(transistors, model) == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("scale, dac_range", [(1.0, "ap"), (0.1, "lfp")])
+def test_compare_reads_lsb_of_the_range(scale, dac_range):
+    # a bow of 0.3 LSB of the range against a straight line, in each range's own current
+    def bowed(bow):
+        return {code: (code + bow * code * (255 - code) / 127.5**2) * UNIT * scale for code in range(256)}
+    figures = bench.compare(bowed(0.3), bowed(0.0), dac_range)
+    assert figures["inl_error_lsb"] == pytest.approx(0.3 * 127 * 128 / 127.5**2)
+    assert figures["model_full_scale_ua"] == pytest.approx(25.5 * scale)
+
+
+def test_compare_of_the_lfp_range_in_the_action_potential_lsb_fails():
+    currents = {code: code * UNIT / 10 for code in range(256)}
+    with pytest.raises(MeasureError, match="no current"):
+        bench.compare(currents, currents, "ap")
+    assert bench.compare(currents, currents, "lfp")["inl_error_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("code, high", [(0, []), (5, [0, 2]), (16, [4]), (255, list(range(19)))])
+def test_block_runs_set_the_lines_as_the_decoder_would(code, high):
+    commands = bench.line_commands(code, 1.2)
+    assert commands == [f"alter vline{line} dc={1.2 if line in high else 0}" for line in range(19)]
+
+
 def test_staircase_is_the_linearity_bench():
     deck, prefix, pin = bench.RANGES["ap"]
     assert deck == ROOT / "benches" / "linearity.spice" and prefix == "" and pin is None
@@ -296,7 +319,7 @@ def test_bench_refuses_a_bad_range_or_header(tmp_path, arguments, message):
     assert " = " not in done.stdout
 
 
-@pytest.mark.parametrize("printed, code", [("Note: Transient op started", 0), ("Error: no such device vpin9", 0),
+@pytest.mark.parametrize("printed, code", [("Note: Transient op started", 0), ("Error: no such device vline19", 0),
                                            ("block_0_400mv = 1e-11", 1)])
 def test_failed_simulation_is_caught(tmp_path, monkeypatch, printed, code):
     # a stand-in for ngspice that prints one line and exits
