@@ -1,24 +1,25 @@
 wurzel-idac datasheet
 =====================
 
-wurzel-idac is an 8-bit current-steering bias DAC for IHP SG13G2, built on sg13_lv devices at 1.2 V. It sources 0 to 25.5 uA in steps of 100 nA into the NMOS diode of a neural amplifier's bias input, one DAC per channel of a 128-channel implantable recording front end. The code is held in a 19-bit register written by a clk strobe, so the bias stays fixed between writes.
+wurzel-idac is an 8-bit current-steering bias DAC for IHP SG13G2, built on sg13_lv devices at 1.2 V. It sources 0 to 25.5 uA in steps of 100 nA into the NMOS diode of a neural amplifier's bias input, one DAC per channel of a 128-channel implantable recording front end. A second range for the amplifier's local-field-potential (LFP) mode sources 0 to 2.55 uA in steps of 10 nA from the same reference. The code and the range are held in a 20-bit register written by a clk strobe, so the bias stays fixed between writes.
 
-Every current cell is a PMOS unit source with a long-channel cascode. Each unit shares the gate voltage of the input diode, which is ten units of the same array, so a threshold shift that ages the diode ages every unit alike and the ratio holds. The cascode gates come from a MOS-only stack fed by a bare copy of the diode's gate, so the bias has no loop and no zero-current state. Every error in this datasheet is untrimmed.
+Every current cell is a PMOS unit source with a long-channel cascode. Each unit shares the gate voltage of the input diode, which is ten units of the same array (100 in the LFP range), so a threshold shift that ages the diode ages every unit alike and the ratio holds. The cascode gates come from a MOS-only stack fed by a bare copy of the diode's gate, so the bias has no loop and no zero-current state. Every error in this datasheet is untrimmed.
 
 Block diagram
 -------------
 
 ::
 
-  iref ──► idac_mirror (10 units as a diode) ── vbp ──┬──────────────┐
-                                                      ▼              ▼
-                     idac_bias (bare copy, cascoded NMOS mirror,   idac_array (255 + 10 units, dummies)
-                                PMOS diode) ── vcas, vswh ──►        │ cell0..cell18
-                                                                     ▼
-  code[7:0] ► idac_decoder ► idac_register ► on[18:0] ─────────► idac_switch x19 ──► iout
-                             ▲ clk, rst_n                            └──► vss (dump)
+  iref ──► idac_mirror (diode: 10 units, 100 in the LFP range) ── vbp ──┬──────────────┐
+                                                                        ▼              ▼
+                     idac_bias (bare copies, cascoded NMOS mirror,    idac_array (255 + 10 + 90 units, dummies)
+                                PMOS diode, start path) ── vcas, vswh ──►    │ cell0..cell18, cellm, celll
+                                                                             ▼
+  code[7:0], lfp ► idac_decoder ► idac_register ► on[18:0] ───────────► idac_switch x19 ──► iout
+                                  ▲ clk, rst_n    └► lfp_on to idac_mirror     └──► vss (dump)
+                                                     and idac_bias
 
-The four most significant bits select 0 to 15 segments of 16 units through a thermometer code, and the four least significant bits switch binary weights of 1, 2, 4 and 8 units. Each of the 19 weights has a complementary pair of PMOS switches, one to iout and one to a dump at vss. Their low-swing driver runs between vss and vswh, falls fast and rises late, so both switches are on during a transition and the cell node never collapses.
+The four most significant bits select 0 to 15 segments of 16 units through a thermometer code, and the four least significant bits switch binary weights of 1, 2, 4 and 8 units. Each of the 19 weights has a complementary pair of PMOS switches, one to iout and one to a dump at vss. Their low-swing driver runs between vss and vswh, falls fast and rises late, so both switches are on during a transition and the cell node never collapses. In the LFP range the mirror joins the 90 units of the line celll to the diode through a second replica switch, so every unit carries iref/100 = 10 nA, and the bias switches more bare copies into its stack and its vswh branch so that both keep their action-potential currents.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -31,19 +32,19 @@ The four most significant bits select 0 to 15 segments of 16 units through a the
      - source W/L = 0.84 um / 7 um, cascode W/L = 2 um / 2 um, bulks on vdd
    * - idac_array
      - netlist typed out from the array map, drawn in Magic
-     - 13 by 27 units: 15 segments of 16, bits of 1, 2, 4 and 8, the 10 diode units and a ring of dummies, as a common centroid
+     - 13 by 35 units: 15 segments of 16, bits of 1, 2, 4 and 8, the 10 diode units, the 90 units of the LFP line and a ring of dummies, as a common centroid
    * - idac_mirror
      - xschem leaf
-     - closes the diode around its 10 units through an always-on replica of the output switch
+     - closes the diode around its 10 units through an always-on replica of the output switch, and around the 90 LFP units through a second replica that conducts only in the LFP range
    * - idac_bias
      - xschem leaf
-     - cascode gate vcas and driver supply vswh from a bare copy of the diode's gate
+     - cascode gate vcas and driver supply vswh from bare copies of the diode's gate, more of them in the LFP range, and a start path that pulls vcas down only while the cascodes are held off
    * - idac_switch
      - xschem leaf
      - steering pair and low-swing driver, one per weight
    * - idac_decoder, idac_register
      - SystemVerilog, synthesised onto sg13g2_stdcell
-     - thermometer decoder of the four MSBs, binary bits through matched buffers, 19 flip-flops with asynchronous clear
+     - thermometer decoder of the four MSBs, binary bits through matched buffers, the range bit passed, 20 flip-flops with asynchronous clear
    * - idac_core, idac_top
      - hand-written SPICE
      - core: array, mirror, bias and switches. top: core with decoder and register
@@ -69,15 +70,18 @@ Ports
    * - code[7:0]
      - input
      - binary code at vdd logic levels
+   * - lfp
+     - input
+     - range, loaded with the code: 0 for the action-potential range, 1 for the LFP range. rst_n clears it to 0
    * - clk
      - input
      - write strobe, rising edge active, toggled only to load a code, 50 MHz at most
    * - rst_n
      - input
-     - asynchronous clear, active low. Every cell steers to the dump while it is low
+     - asynchronous clear, active low. Every cell steers to the dump and the range is the action-potential one while it is low
    * - iout
      - output
-     - code × 100 nA, sourced into 0.2 to 0.6 V
+     - code × 100 nA, or code × 10 nA in the LFP range, sourced into 0.2 to 0.6 V
 
 .. list-table:: Code timing, at the pins
    :header-rows: 1
@@ -85,10 +89,10 @@ Ports
    * - Parameter
      - Min
      - Unit
-   * - code setup before the rising clk edge
+   * - code and lfp setup before the rising clk edge
      - 5
      - ns
-   * - code hold after the rising clk edge
+   * - code and lfp hold after the rising clk edge
      - 5
      - ns
    * - rst_n release before the rising clk edge of the next write (recovery)
@@ -300,7 +304,7 @@ The drawn unit array is 18,970 um² (``idac_array.area_um2`` from ``signoff run 
 Logic
 -----
 
-The decoder and the code register are synthesised together by Yosys onto sg13g2_stdcell: 19 flip-flops (sg13g2_dfrbpq_1) with asynchronous clear, 12 buffers that delay the binary bits like the thermometer logic, and 21 gates, 1,179 um² of cells at the typical Liberty. The transient benches simulate this netlist as the kit's transistors. The routed netlist, with the flow's repair buffers and clock tree, is not simulated in ngspice.
+The decoder and the code register are synthesised together by Yosys onto sg13g2_stdcell: 20 flip-flops (sg13g2_dfrbpq_1) with asynchronous clear, 19 for the on lines and one for the range, 12 buffers that delay the binary bits like the thermometer logic, and 21 gates, 1,228 um² of cells at the typical Liberty (``build/decoder/idac_logic.stat``). The transient benches simulate this netlist as the kit's transistors. The routed netlist, with the flow's repair buffers and clock tree, is not simulated in ngspice.
 
 The flow bench runs the kit's stock OpenROAD flow on this netlist with the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, a 5 % derate and a 20 ns clk, and times the routed design with the code timing above as input and output delays. Each of the four timing reports holds 57 constrained paths: 19 from code to the flip-flops, 19 from rst_n to their clear pins (recovery in the setup report, removal in the hold report) and 19 from the flip-flops to the on lines. The worst setup slack is 4.451 ns at slow (code[7] to a flip-flop) and the worst hold slack 0.273 ns at fast (a flip-flop to on[5]). The detailed router ends with no violation.
 

@@ -1,18 +1,19 @@
 # wurzel-idac
 
-wurzel-idac is an 8-bit current-steering bias DAC for IHP SG13G2 on sg13_lv devices at 1.2 V. It sources 0 to 25.5 uA in steps of 100 nA into the NMOS diode of a neural amplifier's bias input, in a 128-channel implantable recording front end. Every current cell is a cascoded PMOS unit whose gate is shared with the input diode, so a threshold shift that ages the diode ages every unit alike and the ratio holds. The cascode gate comes from a MOS-only stack with no loop, fed by a bare copy of the diode's gate.
+wurzel-idac is an 8-bit current-steering bias DAC for IHP SG13G2 on sg13_lv devices at 1.2 V. It sources 0 to 25.5 uA in steps of 100 nA into the NMOS diode of a neural amplifier's bias input, in a 128-channel implantable recording front end. A second range for the amplifier's local-field-potential (LFP) mode sources 0 to 2.55 uA in steps of 10 nA from the same reference. Every current cell is a cascoded PMOS unit whose gate is shared with the input diode, so a threshold shift that ages the diode ages every unit alike and the ratio holds. The cascode gate comes from a MOS-only stack with no loop, fed by a bare copy of the diode's gate.
 
 ```
-  iref ──► idac_mirror (10 units as a diode) ── vbp ──┬──────────────┐
-                                                      ▼              ▼
-                     idac_bias (bare copy, cascoded NMOS mirror,   idac_array (255 + 10 units, dummies)
-                                PMOS diode) ── vcas, vswh ──►        │ cell0..cell18
-                                                                     ▼
-  code[7:0] ► idac_decoder ► idac_register ► on[18:0] ─────────► idac_switch x19 ──► iout
-                             ▲ clk, rst_n                            └──► vss (dump)
+  iref ──► idac_mirror (diode: 10 units, 100 in the LFP range) ── vbp ──┬──────────────┐
+                                                                        ▼              ▼
+                     idac_bias (bare copies, cascoded NMOS mirror,    idac_array (255 + 10 + 90 units, dummies)
+                                PMOS diode, start path) ── vcas, vswh ──►    │ cell0..cell18, cellm, celll
+                                                                             ▼
+  code[7:0], lfp ► idac_decoder ► idac_register ► on[18:0] ───────────► idac_switch x19 ──► iout
+                                  ▲ clk, rst_n    └► lfp_on to idac_mirror     └──► vss (dump)
+                                                     and idac_bias
 ```
 
-The decoder and the 19-bit code register are synthesised together onto the kit's standard cells and simulated as their transistors in the transient benches (function, settling, power). The DC benches (linearity, compliance, ageing, model) hold one static code and drive the decoder alone, since the operating point of a flip-flop is undefined.
+In the LFP range the mirror joins the array's 90-unit line `celll` to the diode through a second replica switch, so the diode holds 100 units and each unit carries 10 nA, and the bias switches more bare copies into its stack. The decoder and the 20-bit code register are synthesised together onto the kit's standard cells and simulated as their transistors in the transient benches (function, settling, power, reference step, range change). The DC benches (compliance, ageing) hold one static code and drive the decoder alone, since the operating point of a flip-flop is undefined. The linearity staircases and the model benches drive the 19 on lines and the range line from bench sources as the decoder does for a held code.
 
 ## Ports
 
@@ -96,7 +97,7 @@ Two commands do all the set-up on a fresh clone, given the tools of this machine
 | `make population` | ten transistor samples of the model bench at typical, then 10,000 drawn samples through the model, outside CI, about 12 minutes |
 | `make datasheet-plots` | the datasheet's plots from the last sign-off run in `build/signoff/idac` (installs matplotlib from PyPI when missing) |
 
-`.ci/run` installs what CI needs, builds everything, runs `make test` and `make rules`, prints the pending list and runs `signoff run` on every configuration in `signoff/`.
+`.ci/run` installs what CI needs, builds everything, prints the pending list, then runs `make test`, `make rules` and `signoff run` on every configuration in `signoff/` side by side, and prints their logs in turn.
 
 The project needs `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. `signoff/idac_array.toml` signs off the drawn array alone and ends in SIGNOFF PASS. `signoff/idac.toml` ends in SIGNOFF OPEN, open only through the listed miss of the cascode-gate fault.
 
@@ -114,7 +115,7 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 | `rtl/` | decoder, code register and their top `idac_logic`, synthesised by `synth/decoder.tcl` and `synth/logic.tcl` onto sg13g2_stdcell and written as SPICE by `synth/write_spice.py` |
 | `model/` | the real-number SystemVerilog model `idac_model.sv`, and the mismatch population run through it (`make population`) |
 | `flow/` | the OpenROAD flow script of the logic, its constraints and report reader |
-| `benches/` | ngspice decks, the bench fixtures, the ageing and model command benches, the decoder testbench, and the code-sequence generator `benches/gen_codes.py` with its outputs |
+| `benches/` | ngspice decks, the bench fixtures (`fixture.spice` with the decoder, `fixture_top.spice` with the register, `fixture_lines.spice` with on-line sources), the ageing and model command benches, the decoder testbench, and the code-sequence generator `benches/gen_codes.py` with its outputs |
 | `measure/` | DNL, INL, compliance, settling, function and ageing-shift measures, with tests in `tests/` |
 | `crossings/` | the crossing corners, their make target and summary |
 | `signoff/` | the locked limits, the two configurations and the pending list |
