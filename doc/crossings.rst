@@ -3,7 +3,7 @@ Corner crossings
 
 The locked corners pair slow transistors with the low supply and 0 C, and fast transistors with the high supply and 70 C, with the kit's passives on the same side as the transistors. The specification's ranges (supply 1.08 to 1.32 V, temperature 0 to 70 C) also allow the opposite pairings, and the passives can fall on the other side from the transistors. Each block's shortest testbench was run once at these crossings, outside CI, and the power-up testbench was also run at the three locked corners.
 
-Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The extraction holds the 702 devices and 9378 fF of wiring capacitance, and no resistance. The other blocks are simulated from their netlists as written by xschem, and the decoder as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. These runs were made before the code register was added, so the power and settling figures here come from the decoder driving the switches directly, and the power-up testbench still holds code 255 on the decoder alone. They were not repeated with the register. signoff still words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics.
+Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The other blocks are simulated from their netlists as written by xschem, and the decoder and code register as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. signoff words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics. The runs were made with the register, the LFP range, the bias with its start path and the mirror with its LFP replica, all as committed with this record.
 
 Corners
 -------
@@ -72,11 +72,17 @@ Testbenches
    * - ``compliance``
      - the array's headroom (unit source and cascode)
      - code 255, output forced from 0.2 to 0.6 V in place of the load
+   * - ``lfp_power``, ``lfp_settling``, ``lfp_compliance``
+     - the same in the LFP range, with its replica, bias copies and range line
+     - as above in the LFP range; settling from code 0 to 255 at 61 us and back at 81 us, after the range is set at 1 us
+   * - ``reference_step``, ``lfp_reference_step``
+     - the bias's start path
+     - code 255 on a steady supply, the reference off from 2 us and starting again in 1 us at 100 us, supply current peak over its final value
    * - ``powerup``
      - start-up of the bias, which has no loop
      - see below
 
-The ``linearity`` sweep (256 codes, several minutes a run), the ``function`` code sequence and the ``ageing`` bench were not run at the crossings.
+The linearity staircases (256 codes, about three minutes a run), the ``function`` code sequences, the range change and the ``ageing`` bench were not run at the crossings.
 
 Power-up testbench
 ------------------
@@ -97,19 +103,19 @@ Power-up testbench
 
 ``final_a``, ``settled_s`` and ``peak_a`` are the same quantities in A and s, as printed by the measures that the figures come from.
 
-The step is capped at 2 us, and at about 100 ns for the 100 us after the reference start. The finer cap comes from the edges of an unconnected pulse source, which ngspice takes as breakpoints. A run has about 13,000 time points and takes about 2.5 minutes on one core, extraction included. At typical, halving the fine cap (23,700 time points) moved the settling time by 0.002 us and the peak by 0.003 uA. In the earlier schematic run, a uniform 200 ns cap gave the same figures, within 0.02 us, in twice the time, and a uniform 500 ns cap moved the settling time by 0.7 us. The testbench is given 10 minutes. The row ``powerup_full_scale`` of the crossing configuration holds the final current to the specification's full-scale limit at every corner.
+The step is capped at 2 us, and at about 100 ns for the 100 us after the reference start. The finer cap comes from the edges of an unconnected pulse source, which ngspice takes as breakpoints. A run has about 13,000 time points and took 6 to 9 minutes in the recorded run, eight runs side by side, extraction included. At typical, halving the fine cap (23,700 time points) moved the settling time by 0.002 us and the peak by 0.003 uA. In the earlier schematic run, a uniform 200 ns cap gave the same figures, within 0.02 us, in twice the time, and a uniform 500 ns cap moved the settling time by 0.7 us. The testbench is given 20 minutes. The row ``powerup_full_scale`` of the crossing configuration holds the final current to the specification's full-scale limit at every corner.
 
 Running
 -------
 
-``make crossings`` builds the netlists and the array's layout, then runs each of the four testbenches at each crossing and the power-up testbench at the three locked corners. Each run is one ``signoff sim`` call with ``--samples 0`` on one core, into ``build/crossings/BENCH.CORNER/``, and two run at a time. In every run signoff extracts the array from ``build/layout/idac_array.gds`` and simulates the extraction. ``crossings/summary.py`` then writes ``build/crossings/summary.md``, which lists every printed figure with the limit of its row and signoff's verdict. A run that prints no figures is listed as failed, with the reason that signoff gave, and a run with no log is listed as not finished. In either case make exits non-zero after the table is written. ``crossings/results.md`` is a copy of that table from the recorded run.
+``make crossings`` builds the netlists and the array's layout, then runs each of the nine testbenches above at each crossing and the power-up testbench at the three locked corners. Each run is one ``signoff sim`` call with ``--samples 0`` on one core, into ``build/crossings/BENCH.CORNER/``, and ``CROSSINGS_JOBS`` of them run at a time (two unless set). In every run signoff extracts the array from ``build/layout/idac_array.gds`` and simulates the extraction. ``crossings/summary.py`` then writes ``build/crossings/summary.md``, which lists every printed figure with the limit of its row and signoff's verdict. A run that prints no figures is listed as failed, with the reason that signoff gave, and a run with no log is listed as not finished. In either case make exits non-zero after the table is written. ``crossings/results.md`` is a copy of that table from the recorded run.
 
-The recorded run of the whole target took 9 min 48 s of wall time, 589 s of it for the 19 runs, on two cores of a shared 8-core machine. Every run simulated the same extracted netlist.
+The recorded run, ``make crossings CROSSINGS_JOBS=8``, took 921 s of wall time for its 39 runs on this machine's 8 cores, and no run failed.
 
 Results
 -------
 
-No run failed, and every figure meets its limit. The specification states power at the typical corner and compliance at the slow corner only, so at the crossings those limits serve as a comparison.
+Every row holds at every crossing but one figure: ``lfp_power`` at fast_wcs is 7.053 uW against the 7 uW that the specification of the range states at typical. Power and compliance are stated at the typical and slow corners only, so at the crossings those limits serve as a comparison. The supply current there is 5.343 uA, about what the LFP range draws at fast, and the 1.32 V supply makes the rest; the same current at 1.2 V is 6.41 uW. The circuit was not changed for it.
 
 .. list-table::
    :header-rows: 1
@@ -122,46 +128,70 @@ No run failed, and every figure meets its limit. The specification states power 
      - fast_wcs
    * - ``power.total_uw`` (uW)
      - at most 80
-     - 37.004
-     - 30.413
-     - 30.115
-     - 37.328
-   * - ``power.supply_a`` (A)
-     -
-     - -2.8033e-05
-     - -2.816e-05
-     - -2.7885e-05
-     - -2.8279e-05
+     - 37.221
+     - 30.838
+     - 30.290
+     - 37.933
    * - ``settling.full_scale_settle_us`` (us)
      - at most 2, stretch
-     - 0.050434
-     - 0.068842
-     - 0.04483
-     - 0.072505
+     - 0.0516
+     - 0.0835
+     - 0.0482
+     - 0.0875
    * - ``compliance.full_scale_change_lsb`` (LSB)
      - at most 0.5
-     - 0.0046346
-     - 0.019327
-     - 0.0058496
-     - 0.012907
+     - 0.0069
+     - 0.0205
+     - 0.0074
+     - 0.0138
+   * - ``lfp_power.total_uw`` (uW)
+     - at most 7
+     - 6.447
+     - 5.666
+     - 5.234
+     - 7.053
+   * - ``lfp_settling.full_scale_settle_us`` (us)
+     - at most 2, stretch
+     - 0.535
+     - 0.480
+     - 0.521
+     - 0.544
+   * - ``lfp_compliance.full_scale_change_lsb`` (LSB of the range)
+     - at most 0.5
+     - 0.0088
+     - 0.0744
+     - 0.0082
+     - 0.0673
+   * - ``reference_step.peak_ratio``
+     - at most 1.25
+     - 1.128
+     - 1.006
+     - 1.145
+     - 1.004
+   * - ``lfp_reference_step.peak_ratio``
+     - at most 1.5
+     - 1.033
+     - 1.001
+     - 1.034
+     - 1.000
    * - ``powerup_full_scale_ua`` (uA)
      - 24.735 to 26.265
-     - 25.523
-     - 25.557
-     - 25.412
-     - 25.646
+     - 25.513
+     - 25.512
+     - 25.403
+     - 25.602
    * - ``powerup_settle_us`` (us)
-     -
-     - 14.538
-     - 14.602
-     - 14.48
-     - 14.535
+     - 
+     - 22.00
+     - 21.17
+     - 22.38
+     - 20.24
    * - ``powerup_peak_ua`` (uA)
-     -
-     - 74.646
-     - 31.355
-     - 76.631
-     - 31.132
+     - 
+     - 26.85
+     - 25.71
+     - 29.39
+     - 25.73
 
 .. list-table:: Power-up at the locked corners
    :header-rows: 1
@@ -173,52 +203,31 @@ No run failed, and every figure meets its limit. The specification states power 
      - fast
    * - ``powerup_full_scale_ua`` (uA)
      - 24.735 to 26.265
-     - 25.546
-     - 25.412
-     - 25.646
+     - 25.525
+     - 25.403
+     - 25.602
    * - ``powerup_settle_us`` (us)
-     -
-     - 14.276
-     - 14.479
-     - 14.534
+     - 
+     - 23.26
+     - 22.38
+     - 20.24
    * - ``powerup_peak_ua`` (uA)
-     -
-     - 43.271
-     - 76.613
-     - 31.13
+     - 
+     - 28.92
+     - 29.39
+     - 25.73
 
-The passives barely move any figure. The power-up figures of slow and slow_bcs, and of fast and fast_wcs, agree to within 0.001 us and 0.02 uA, because the array's wiring does not follow the cap corner and the wire loads that do are small against the gate capacitance on vbp.
+The passives barely move any figure. The power-up figures of slow and slow_bcs, and of fast and fast_wcs, agree to within 0.003 us and 0.001 uA, because the array's wiring does not follow the cap corner and the wire loads that do are small against the gate capacitance on vbp.
 
-The extracted array leaves power unchanged to within 0.004 uW, and moves the figures below against the earlier schematic run, which had no wiring load on the array.
-
-.. list-table:: Against the earlier schematic run
-   :header-rows: 1
-
-   * - Figure
-     - Earlier schematic run
-     - Extracted array
-   * - ``settling.full_scale_settle_us``, four crossings (us)
-     - 0.041 to 0.056
-     - 0.045 to 0.073
-   * - ``compliance.full_scale_change_lsb``, four crossings (LSB)
-     - 0.0044 to 0.018
-     - 0.0046 to 0.019
-   * - ``powerup_settle_us``, all seven corners (us)
-     - 10.9 to 11.7
-     - 14.3 to 14.6
-   * - ``powerup_peak_ua`` at typical, slow, fast (uA)
-     - 45.2, 72.9, 33.3
-     - 43.3, 76.6, 31.1
+Against the crossings run made before the register and the start path (the same benches on the extracted array of 13 by 27 units), the late reference's iout peak fell from 43.3, 76.6 and 31.1 uA to 28.9, 29.4 and 25.7 uA at typical, slow and fast, and the settling after the reference start grew from 14.3 to 14.6 us to 20.2 to 23.3 us.
 
 Start-up
 --------
 
-The circuit starts at every corner and crossing, and iout settles to within 0.5 LSB of its final value 14.3 to 14.6 us after the reference starts. The time is set by the cascode bias rather than by the time constant of vbp. The sequence below was read at the slow corner from a copy of the power-up testbench that also wrote vbp, vcas, vswh and the bias node nb, and gave the same figures as the testbench.
+The circuit starts at every corner and crossing, and iout settles to within 0.5 LSB of its final value 20.2 to 23.3 us after a late reference starts. Before the reference starts, every copy on vbp is empty, so M5 carries nothing and vcas sits near vdd, which holds the diode's cascodes off while the reference pulls vbp down. The start path of ``idac_bias`` (the LFP bias note) then pulls vcas down through a current-limited device until the cascodes conduct, so vcas follows vbp instead of arriving after it. At slow iout now peaks at 29.4 uA, 1.16 times full scale, against 76.6 uA before the start path.
 
-Before the reference starts, vbp sits near the supply and vcas just below it (1.068 V and 1.023 V on the 1.08 V supply at slow), so the cascodes of the diode's units are off. The reference therefore pulls vbp well past its final level, to 0.403 V against 0.561 V, until the copies on vbp in ``idac_bias`` conduct and draw vcas down through the NMOS mirror. When vcas arrives, every unit conducts with the excess VSG, and iout overshoots until the diode takes the reference and vbp recovers. At slow, iout peaks at 76.6 uA (3.0 times full scale) 8.9 us after the reference start and stays above 110 % of its final value from 7.9 to 11.6 us. The peak is 43.3 uA at typical (7.6 us after the reference start) and 31.1 uA at fast (7.0 us). No limit of the specification bears on this overshoot, and the circuit was not changed.
+A reference that ramps with the supply was run by hand at the three locked corners, from a copy of the power-up testbench with the reference ramping from 0 to 1 uA over the same 1 ms as the supply and the run ending at 1.1 ms (the built decks, the kit's start-up file, one thread). The supply current peaked at 1.00008, 1.00008 and 1.00006 times its final value at typical, slow and fast, and iout at 1.00009, 1.00009 and 1.00007 times, so that start stays as clean as before the start path.
 
-The whole sequence comes 2 to 3 us later than in the earlier schematic run, where the slow corner peaked at 72.9 uA 6.9 us after the reference start. The extraction adds 1985 fF of wiring on vbp and 1670 fF on vcas, which the schematic did not have. At slow, the reference pulled vbp down by 0.26 V in the first 2 us against 0.38 V before, and vcas reached half of its fall 7.3 us after the reference start against 5.6 us.
+With the reference off and the supply settled, the reference-step benches give an empty-core supply current of 0.072 uA at slow_bcs and 0.376 uA at fast_wcs, all leakage.
 
-With the reference off and the supply settled, iout averages 0.28 nA at slow, 0.75 nA at typical and 50 nA (0.5 LSB) at fast over the last 50 us before the reference starts, all leakage of the units.
-
-The ``function`` testbench applies its first code 15 us after its reference starts, only about 0.4 us after the slowest settling seen here (14.60 us at fast_low_supply). Its supply ramps in 5 us rather than 1 ms, so the state of vcas at the reference start differs, and this testbench does not measure that case.
+The ``function`` testbench applies its first code 15 us after its reference starts, and reads its reset window from 20 us. Its supply ramps in 5 us rather than 1 ms, so the state of vcas at the reference start differs from the power-up testbench's, and this testbench does not measure that case.

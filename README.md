@@ -79,7 +79,7 @@ The slowest benches of the sign-off run are the three function transients (174 t
 
 A population of 10,000 mismatch samples through the model, with one unit's spread taken from ten transistor samples of the model bench, meets every DNL and INL limit in every sample (`make population`, `doc/model_population.rst`).
 
-The crossings of supply, temperature and passives (`make crossings`, outside CI) meet every limit on the extracted array. They were run before the register was added. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 14.3 to 14.6 us after the reference starts, with an overshoot of the output to 76.6 uA at the slow corner while the cascode bias catches up (`doc/crossings.rst`).
+The crossings of supply, temperature and passives (`make crossings CROSSINGS_JOBS=8`, outside CI, 921 s) ran the shortest benches of both ranges, the reference steps and the power-up with the register on the extracted array. Every row holds at every crossing. Against the typical-corner limit of lfp_power, fast_wcs draws 7.053 uW, from the 1.32 V supply. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 20.2 to 23.3 us after the reference starts, with the output peaking at 29.4 uA at slow (76.6 uA before the bias's start path). A reference that ramps with the supply peaks the supply current at 1.0001 times its final value (`doc/crossings.rst`).
 
 ## Use
 
@@ -92,7 +92,7 @@ Two commands do all the set-up on a fresh clone, given the tools of this machine
 | `make signoff` | the whole sign-off, `signoff run signoff/idac.toml` |
 | `make rules` | the project's own LU.b check on the drawn layout, `layout/lub_check.py` |
 | `make plot` | the array picture `doc/idac_array.png` from its GDS |
-| `make crossings` | the shortest benches and a 1 ms power-up at the crossings, outside CI, about 10 minutes |
+| `make crossings` | the shortest benches of both ranges, the reference steps and a 1 ms power-up at the crossings, outside CI, about 15 minutes with `CROSSINGS_JOBS=8` |
 | `make flow` | the kit's stock OpenROAD flow on the decoder and register, as the sign-off's flow bench runs it, about a minute |
 | `make population` | ten transistor samples of the model bench at typical, then 10,000 drawn samples through the model, outside CI, about 12 minutes |
 | `make datasheet-plots` | the datasheet's plots from the last sign-off run in `build/signoff/idac` (installs matplotlib from PyPI when missing) |
