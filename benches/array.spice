@@ -9,8 +9,9 @@ iref vbp 0 1u
 
 xarray vdd 0 vbp vcas cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14
 + cell15 cell16 cell17 cell18 cellm celll idac_array
-xmirror cellm vbp vdd 0 idac_mirror
-xbias vbp vcas vswh vdd 0 idac_bias
+* action-potential range, so the mirror's lfp replica is off and the lfp line is measured on its own meter
+xmirror cellm celll vbp 0 vdd 0 idac_mirror
+xbias vbp vcas vswh 0 vdd 0 idac_bias
 
 * cell lines held near the switches' level, each through its own meter
 vhold hold 0 0.4
