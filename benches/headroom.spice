@@ -6,6 +6,7 @@
 *   vsd1 and vsd2 of a diode unit (on n1_mirror or n1_lfp) and of a segment-15 unit (on n1_array, cell18)
 *   vswh minus cell18, the margin of the off dump switch of segment 15, whose source is cell18
 *   the core's supply current less iref and iout: the bias's current, with the leakage of every off device
+*   vdd minus the start path's sense node, which holds the start pull-ups off
 .include "$ROOT/spice/idac_core.spice"
 
 vdd vdd 0 {vdd}
@@ -31,6 +32,7 @@ let ap_full_scale_ua = 1e6 * i(vmeas1)
 let lfp_full_scale_ua = 1e6 * i(vmeas2)
 let ap_bias_ua = 1e6 * (i(vsup1) - 1e-6 - i(vmeas1))
 let lfp_bias_ua = 1e6 * (i(vsup2) - 1e-6 - i(vmeas2))
+let ap_sense_below_vdd_v = v(vdd) - v(xap.xbias.sense)
 let ap_vcas_v = v(xap.vcas)
 let ap_vswh_v = v(xap.vswh)
 let ap_vswh_below_vdd_v = v(vdd) - v(xap.vswh)
@@ -39,6 +41,7 @@ let ap_vsd2_diode_v = v(xap.xarray.n1_mirror) - v(xap.cellm)
 let ap_vsd1_array_v = v(vdd) - v(xap.xarray.n1_array)
 let ap_vsd2_array_v = v(xap.xarray.n1_array) - v(xap.cell18)
 let ap_vswh_above_cell_v = v(xap.vswh) - v(xap.cell18)
+let lfp_sense_below_vdd_v = v(vdd) - v(xlfp.xbias.sense)
 let lfp_vcas_v = v(xlfp.vcas)
 let lfp_vswh_v = v(xlfp.vswh)
 let lfp_vswh_below_vdd_v = v(vdd) - v(xlfp.vswh)
@@ -47,9 +50,9 @@ let lfp_vsd2_diode_v = v(xlfp.xarray.n1_lfp) - v(xlfp.celll)
 let lfp_vsd1_array_v = v(vdd) - v(xlfp.xarray.n1_array)
 let lfp_vsd2_array_v = v(xlfp.xarray.n1_array) - v(xlfp.cell18)
 let lfp_vswh_above_cell_v = v(xlfp.vswh) - v(xlfp.cell18)
-print ap_full_scale_ua ap_bias_ua ap_vcas_v ap_vswh_v ap_vswh_below_vdd_v ap_vswh_above_cell_v
+print ap_full_scale_ua ap_bias_ua ap_sense_below_vdd_v ap_vcas_v ap_vswh_v ap_vswh_below_vdd_v ap_vswh_above_cell_v
 print ap_vsd1_diode_v ap_vsd2_diode_v ap_vsd1_array_v ap_vsd2_array_v
-print lfp_full_scale_ua lfp_bias_ua lfp_vcas_v lfp_vswh_v lfp_vswh_below_vdd_v lfp_vswh_above_cell_v
+print lfp_full_scale_ua lfp_bias_ua lfp_sense_below_vdd_v lfp_vcas_v lfp_vswh_v lfp_vswh_below_vdd_v lfp_vswh_above_cell_v
 print lfp_vsd1_diode_v lfp_vsd2_diode_v lfp_vsd1_array_v lfp_vsd2_array_v
 .endc
 .end

@@ -663,3 +663,26 @@ C {lab_pin.sym} 620 2370 0 1 {name=lc69 lab=sense}
 C {lab_pin.sym} 580 2400 0 0 {name=lc70 lab=nref}
 C {lab_pin.sym} 620 2430 0 1 {name=lc71 lab=vss}
 C {lab_pin.sym} 620 2400 0 1 {name=lc72 lab=vss}
+T {start pull-up of vswh. while sense is low (no reference yet, or the
+cascodes held off) it pulls vswh up to vdd, so the off output switches
+stay off while the start path turns the cells on; without it vswh rose
+from 0.11 V only with its 100 nA branch and the dumped output reached
+60 nA at typical 5 us after a reference start. in operation sense sits
+within 0.08 V of vdd and it is off. a device of 0.3/4 um was too slow
+at slow (bias note)} 1100 1320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=xmsu
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 1220 1170 1220 1140 {}
+C {lab_pin.sym} 1220 1140 0 1 {name=lsu1 lab=vdd}
+N 1220 1230 1220 1260 {}
+C {lab_pin.sym} 1220 1260 0 1 {name=lsu2 lab=vswh}
+N 1180 1200 1140 1200 {}
+C {lab_pin.sym} 1140 1200 0 0 {name=lsu3 lab=sense}
+N 1220 1200 1260 1200 {}
+C {lab_pin.sym} 1260 1200 0 1 {name=lsu4 lab=vdd}

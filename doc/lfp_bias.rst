@@ -108,3 +108,12 @@ Start path
 ----------
 
 With every copy on vbp empty before the reference starts, M5 carries nothing and vcas floats near vdd, which holds the diode's cascodes off while vbp falls past its final value. The start path holds the cascodes on without a loop in normal operation. A cascoded replica of one unit (``xmr1``, ``xmr2``, its cascode on vcas) is set against two thirds of a bare copy (``xmd1`` into the three NMOS diodes ``xmnd0`` to ``xmnd2``, mirrored by ``xmns0`` and ``xmns1``). While the cascodes conduct, the replica wins, its node ``sense`` sits near vdd and the pull-down ``xmst`` has VGS of −0.26 V or less at every corner, so it is off. When vcas holds the cascodes off, the replica carries nothing, sense falls and ``xmst`` pulls vcas down through ``xmsm``, which mirrors the bare copy's current and so limits the pull to a few hundred copies' current, and to nothing while there is no reference. Runs (``signoff sim``, schematic core, extracted array, nominal): reference_step and lfp_reference_step peak ratios below 1.04 at every corner, and range_change settles within 20 us with a peak ratio of 1.014 (the rows' table in the datasheet gives each corner's run).
+
+Start pull-up of vswh
+---------------------
+
+Failure. With the start path, the whole-circuit sign-off run (``.ci/run`` on a clean clone) missed the locked row function_typical: the dumped output in the reset window of the ``function`` bench reached 0.299 LSB at typical against 0.25 LSB, with 0.127 and 0.071 LSB at slow and fast. A hand run of the typical deck that also wrote vswh, vcas, vbp and sense showed the output at 13.9 nA at 19.5 us and 59 nA at 19.8 us, 4.5 to 5 us after the reference start, while vswh was only 0.29 to 0.34 V and the cell nodes 0.36 to 0.47 V.
+
+Cause. Before the reference starts, the vswh branch is empty and vswh sits near 0.11 V. It rises only with its own 100 nA branch and its decap. Without the start path the cells stayed off until vcas came down late, when vswh was up. The start path turns the cells on about 4.5 us after the reference start, while the off output switches, whose gates follow vswh, still have their gates below their sources, so part of each cell's current leaves through iout.
+
+Fix. A PMOS from vdd to vswh, ``xmsu`` (1/0.5 um), with its gate on sense, pulls vswh up while sense is low, so the output switches are off when the start path acts. In operation sense sits 0.037 to 0.075 V below vdd in both ranges at every corner (``headroom`` bench), so the pull-up is off, and vswh at fast moved by 2.5 mV. Runs after the fix (``signoff sim``, nominal, extracted array, the rest schematic): function reset error 0.050, 0.365 and 0.035 LSB at typical, slow and fast (function_typical at most 0.25 at typical, function at most 0.5 at every corner), reference_step 1.154 at slow, lfp_reference_step 1.034 at slow, range_change 18.8 us and 1.014 at typical, settling 0.074 us at fast. At slow sense stays near 0.86 V until the start path acts, so the pull-up acts with it, and vswh rises by 0.76 V within 0.5 us at 20 us, which couples into iout as a 36.5 nA spike, the slow corner's 0.365 LSB. A weaker pull-up of 0.3/4 um (hand runs of the built decks with the device changed) left 1.7 nA at typical but 108 nA at slow, since vswh then rose too late, and was not kept.
