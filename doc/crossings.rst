@@ -3,7 +3,7 @@ Corner crossings
 
 The locked corners pair slow transistors with the low supply and 0 C, and fast transistors with the high supply and 70 C, with the kit's passives on the same side as the transistors. The specification's ranges (supply 1.08 to 1.32 V, temperature 0 to 70 C) also allow the opposite pairings, and the passives can fall on the other side from the transistors. Each block's shortest testbench was run once at these crossings, outside CI, and the power-up testbench was also run at the three locked corners.
 
-Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The other blocks are simulated from their netlists as written by xschem, and the decoder and code register as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. signoff words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics. The runs were made with the register, the LFP range, the bias with its start path and the mirror with its LFP replica, all as committed with this record.
+Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The other blocks are simulated from their netlists as written by xschem, and the decoder and code register as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. signoff words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics. The runs were made with the register, the LFP range, the bias with its start path and the mirror with its LFP replica, before the start pull-up of vswh (the LFP bias note) was added, and were not repeated after it.
 
 Corners
 -------

@@ -134,9 +134,9 @@ The three corners of every figure are typical (tt, 1.20 V, 37 °C), slow (ss, 1.
 Performance
 -----------
 
-Every figure in the two tables below comes from one run, the whole sign-off ``signoff run signoff/idac.toml`` under ``.ci/run`` on a clean clone of the commit that added the register, model and flow (895 s on 8 cores). The unit array is simulated from its drawn layout as extracted by Magic, with wiring capacitance and no resistance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors from the Yosys netlist. signoff words every analog verdict as "met on the schematic", because those blocks are not drawn. The logic figures come from Icarus and from the routed layout of the OpenROAD flow. Nominal devices unless the row says mismatch. Every error is untrimmed.
+Every figure in the tables below comes from one run, the whole sign-off ``signoff run signoff/idac.toml`` under ``.ci/run`` on a clean clone (3,109 s, the whole of CI on this machine's 8 cores). The unit array is simulated from its drawn layout as extracted by Magic, with wiring capacitance and no resistance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors from the Yosys netlist, except in the linearity staircases and model benches, whose on lines come from bench sources. signoff words every analog verdict as "met on the schematic", because those blocks are not drawn. The logic figures come from Icarus and from the routed layout of the OpenROAD flow. Nominal devices unless the row says mismatch. Every error is untrimmed.
 
-.. list-table:: Specification rows
+.. list-table:: Specification rows, action-potential range
    :header-rows: 1
 
    * - Figure
@@ -147,104 +147,98 @@ Every figure in the two tables below comes from one run, the whole sign-off ``si
      - Bench, source
    * - full-scale current (uA), nominal
      - 24.735 to 26.265
-     - 25.546
-     - 25.413
-     - 25.646
+     - 25.525
+     - 25.403
+     - 25.602
      - linearity, extracted array
    * - worst DNL under mismatch (LSB), 10 samples a corner
      - 0.6
-     - 0.219
-     - 0.234
-     - 0.206
+     - 0.187
+     - 0.200
+     - 0.176
      - linearity, extracted array
    * - worst INL under mismatch (LSB), 10 samples a corner
-     - 1.0 (0.5 stretch)
-     - 0.255
-     - 0.273
-     - 0.240
+     - 1.0
+     - 0.303
+     - 0.325
+     - 0.285
      - linearity, extracted array
-   * - full-scale change after the ageing shift (LSB)
+   * - worst INL, stretch goal (LSB)
      - 0.5
-     - 0.029
-     -
-     -
-     - ageing, extracted array
-   * - mid-code change after the ageing shift (LSB)
-     - 0.5
-     - 0.016
-     -
-     -
-     - ageing, extracted array
+     - 0.303
+     - 0.325
+     - 0.285
+     - linearity, extracted array
    * - full-scale change, output 0.2 to 0.6 V (LSB)
      - 0.5
-     -
-     - 0.0065
-     -
+     - 
+     - 0.0072
+     - 
      - compliance, extracted array
-   * - supply power at code 255, clk idle, reference included (uW)
+   * - full-scale shift after ten years (LSB)
+     - 0.5
+     - 0.030
+     - 
+     - 
+     - ageing, extracted array
+   * - mid-code shift after ten years (LSB)
+     - 0.5
+     - 0.015
+     - 
+     - 
+     - ageing, extracted array
+   * - supply power at code 255, clk idle (uW)
      - 80
-     - 33.7
-     -
-     -
+     - 33.9
+     - 
+     - 
      - power, extracted array
-   * - full-scale step settled to 0.5 LSB, both directions (us, stretch)
+   * - full-scale settling to 0.5 LSB, stretch goal (us)
      - 2.0
-     - 0.057
-     - 0.053
-     - 0.067
+     - 0.065
+     - 0.051
+     - 0.074
      - settling, extracted array
    * - whole circuit, worst error against the endpoint line (LSB)
-     - 0.25 typical, 0.5 every corner
-     - 0.057
-     - 0.061
-     - 0.067
+     - 0.25 at typical, 0.5
+     - 0.050
+     - 0.365
+     - 0.035
      - function, extracted array
-   * - whole circuit, full-scale current (uA)
+   * - whole circuit, full scale (uA)
      - 24.735 to 26.265
-     - 25.546
-     - 25.413
-     - 25.647
+     - 25.525
+     - 25.403
+     - 25.602
      - function, extracted array
-   * - worst INL, model against transistors of the same sample (LSB), 5 samples
+   * - model against transistors, worst INL (LSB), 5 samples
      - 0.2
-     - 0.00037
-     -
-     -
-     - model, model and extracted array
-   * - failed checks of the logic testbench
-     - 0
-     - 0
-     -
-     -
-     - decoder, Icarus on the RTL
-   * - unknown outputs after reset
-     - 0
-     - 0
-     -
-     -
-     - decoder, Icarus on the RTL
-   * - worst setup slack (ns), slow and fast Liberty, 5 % derate
+     - 0.00053
+     - 
+     - 
+     - model, extracted array
+   * - logic bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     - 
+     - 
+     - decoder, Icarus
+   * - setup and hold slack (ns)
      - 0 or more
-     - 4.451 (slow)
-     -
-     -
-     - flow, routed logic
-   * - worst hold slack (ns), slow and fast Liberty, 5 % derate
-     - 0 or more
-     - 0.273 (fast)
-     -
-     -
+     - 4.467, 0.274
+     - 
+     - 
      - flow, routed logic
    * - routing and DRC violations
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - flow, routed logic
 
-Every row and both stretch rows are met. The worst DNL and INL under mismatch fall on sample 9 at every corner. With nominal devices the linearity bench gives DNL of 0.0024, 0.0020 and 0.0027 LSB and INL of 0.0030, 0.0017 and 0.0022 LSB at typical, slow and fast. One unit's σ(I)/I, taken from the segment currents of the 30 mismatch samples, is 1.1 to 1.2 %.
+Every row and both stretch rows of the action-potential range are met. The worst DNL under mismatch falls on sample 7 and the worst INL on sample 4 at every corner. With nominal devices the linearity bench gives DNL of 0.0036, 0.0029 and 0.0053 LSB and INL of 0.0040, 0.0027 and 0.0057 LSB at typical, slow and fast. One unit's σ(I)/I at 100 nA, taken from the segment currents of 30 mismatch samples of an earlier run, is 1.1 to 1.2 %.
 
-The worst error of the whole circuit comes from the reset window. The function bench holds rst_n low from power-up and shows full scale on the code pins from 20 us, 5 us after the reference starts. While the bias settles after the reference starts, the output of the dumped DAC moves by a few nanoamperes (0.15 LSB at 19.4 us, 0.057 LSB at 20.4 us at typical) and is back within 0.005 LSB of code 0 from about 22.5 us to the first write at 30 us. The written codes themselves lie within 0.001 LSB of the endpoint line.
+The worst error of the whole circuit comes from the reset window, which the function bench reads from 20 us, 5 us after its reference starts. At typical and fast the dumped output stays within 0.05 LSB of code 0 there. At slow the start pull-up of vswh acts together with the start path, 5 us after the reference start, and couples a 36.5 nA spike into the output at 20 us (0.365 LSB); the bias note gives the sequence. The written codes themselves lie within 0.001 LSB of the endpoint line.
 
 .. list-table:: Further figures
    :header-rows: 1
@@ -255,60 +249,172 @@ The worst error of the whole circuit comes from the reset window. The function b
      - fast
      - Bench, source
    * - gain, iout at code 255 over the iref pin current (ideal 25.5), nominal
-     - 25.477
-     - 25.488
-     - 25.453
+     - 25.455
+     - 25.478
+     - 25.408
      - linearity, extracted array
    * - gain error, nominal (%)
+     - −0.17
      - −0.09
-     - −0.05
-     - −0.19
+     - −0.36
      - linearity, extracted array
    * - gain error over the 30 mismatch samples (%)
-     - −0.46 to +0.69
+     - −0.68 to +0.22
      -
      -
      - linearity, extracted array
    * - source-drain voltage of a unit source at full scale, diode and array (V)
-     - 0.233, 0.233
+     - 0.231, 0.232
      - 0.221, 0.221
-     - 0.238, 0.239
+     - 0.235, 0.236
      - linearity, extracted array
    * - energy of a write that keeps code 255 (pJ)
-     - 0.46
+     - 0.48
      -
      -
      - power, extracted array
    * - energy of a write from 255 to 0, and from 0 to 255 (pJ)
-     - 1.40, 1.31
+     - 1.43, 1.33
      -
      -
      - power, extracted array
 
-Full scale under mismatch spans 23.96 to 26.75 uA over the 30 samples, which includes the bench reference's own NMOS mirror. The DAC's own gain error is the figure to compare with the reference of the chip.
+Full scale under mismatch spans 23.80 to 26.63 uA over the 30 samples, which includes the bench reference's own NMOS mirror. The DAC's own gain error is the figure to compare with the reference of the chip.
 
-The energy of a write is the supply charge above the steady current, from 0.5 us before the code pins move to 4 us after the clk edge, times vdd. It contains the decoder's toggling, the clk edge into 19 flip-flops, the on lines and the steering cells' drivers. Because clk is idle between writes, the supply power does not depend on how often the code is written, as long as writes are rare. At the 50 MHz limit a write that changes every line would add about 70 uW.
+The energy of a write is the supply charge above the steady current, from 0.5 us before the code pins move to 4 us after the clk edge, times vdd. It contains the decoder's toggling, the clk edge into 20 flip-flops, the on lines and the steering cells' drivers. Because clk is idle between writes, the supply power does not depend on how often the code is written, as long as writes are rare. At the 50 MHz limit a write that changes every line would add about 70 uW.
 
+Local-field-potential range
+---------------------------
+
+With lfp high the same code sources code × 10 nA, 0 to 2.55 uA, for the amplifier's local-field-potential mode. The mirror's second replica switch joins the 90 units of the line celll to the diode, so the diode holds 100 units and every unit carries iref/100 = 10 nA, in moderate to weak inversion. Out of the range the 90 units have no drain path and carry no current, their replica is gated off at vdd and their line floats up to vdd, and their gates stay on vbp, so their sources age like every other unit's.
+
+The bias keeps its currents in both ranges. Eight more bare copies join the stack that feeds M5, and nine more the vswh branch, so vcas = vdd − VSG5 barely moves while VSG2 of a 10 nA unit falls. VSD1 of an array unit is then 0.216 to 0.238 V at every corner, and VSD1 of a diode unit 0.216 to 0.228 V. At fast, VSG1 of a 10 nA unit is only 0.25 V, so the diode's own cascode goes into triode (VSD2 0.026 V) and M1 sets the current. The bias draws 0.30, 0.32 and 0.35 uA in the LFP range at slow, typical and fast, against 0.5 uA allowed. The LFP bias note gives the headroom of vcas and vswh in both ranges at every corner.
+
+.. list-table:: LFP rows
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Bench, source
+   * - full-scale current (uA), nominal
+     - 2.4735 to 2.6265
+     - 2.562
+     - 2.548
+     - 2.577
+     - lfp_linearity, extracted array
+   * - worst DNL under mismatch (LSB of the range), 10 samples a corner
+     - 0.6
+     - 0.327
+     - 0.364
+     - 0.299
+     - lfp_linearity, extracted array
+   * - worst INL under mismatch (LSB of the range), 10 samples a corner
+     - 1.0
+     - 0.550
+     - 0.610
+     - 0.504
+     - lfp_linearity, extracted array
+   * - worst INL, stretch goal (LSB of the range)
+     - 0.5
+     - 0.550, missed
+     - 0.610, missed
+     - 0.504, missed
+     - lfp_linearity, extracted array
+   * - full-scale change, output 0.2 to 0.6 V (LSB of the range)
+     - 0.5
+     - 
+     - 0.0074
+     - 
+     - lfp_compliance, extracted array
+   * - full-scale and mid-code shift after ten years, worse of two histories (LSB of the range)
+     - 0.5
+     - 0.070, 0.033
+     - 
+     - 
+     - ageing, extracted array
+   * - supply power at code 255, bench reference included (uW)
+     - 7
+     - 5.89
+     - 
+     - 
+     - lfp_power, extracted array
+   * - full-scale settling to 0.5 LSB, stretch goal (us)
+     - 2.0
+     - 0.508
+     - 0.578
+     - 0.484
+     - lfp_settling, extracted array
+   * - whole circuit after a range change, worst error (LSB of the range)
+     - 0.5
+     - 0.045
+     - 0.056
+     - 0.0046
+     - lfp_function, extracted array
+   * - range change to 0.5 LSB of the new range, code 255 (us)
+     - 200
+     - 18.84
+     - 17.37
+     - 19.94
+     - range_change, extracted array
+   * - supply current during a range change (× its final action-potential value)
+     - 1.25
+     - 1.014
+     - 1.014
+     - 1.014
+     - range_change, extracted array
+   * - supply current after a late reference start, action-potential range (× final)
+     - 1.25
+     - 1.115
+     - 1.154
+     - 1.003
+     - reference_step, extracted array
+   * - the same in the LFP range (× final)
+     - 1.5
+     - 1.028
+     - 1.034
+     - 1.107
+     - lfp_reference_step, extracted array
+   * - model against transistors, worst INL (LSB of the range), 5 samples
+     - 0.2
+     - 0.0032
+     - 
+     - 
+     - lfp_model, extracted array
+
+The worst DNL and INL of the LFP range under mismatch fall on sample 3 (DNL) and sample 4 (INL) at every corner. The stretch goal of 0.5 LSB on the worst INL is missed at every corner (0.550, 0.610 and 0.504 LSB at typical, slow and fast) and stands in the pending list. A unit at 10 nA works at a gm/ID near 22 /V against 12.6 /V at 100 nA, so its current mismatch, and with it the INL in LSB of the range, is about 1.75 times the action-potential range's, which the plan of the range put at about 0.47 LSB. With nominal devices the LFP staircase gives DNL of 0.010, 0.040 and 0.012 LSB and INL of 0.008, 0.034 and 0.007 LSB at typical, slow and fast.
+
+The DAC's own gain in the LFP range, iout at code 255 over the iref pin current, is 2.5498, 2.5498 and 2.5533 at typical, slow and fast with nominal devices (ideally 2.55). The +0.13 % at fast has not been traced to a device. The larger leak into the 100-unit diode that the mirror leak note describes was found at fast and removed.
+
+Out of the LFP range its 90 units are idle, and their line floats to vdd. The ``line_leak`` bench (``signoff sim`` at each corner, not part of the sign-off run, since no row reads it) gives action-potential full scale with the LFP line within −13, −2 and −30 ppm of full scale without it at slow, typical and fast, with the idle line at vdd.
+
+The start path bounds the supply current when a reference starts late on a supply that is up: at most 1.115, 1.154 and 1.003 times its final value in the action-potential range and 1.028, 1.034 and 1.107 in the LFP range (slow, typical, fast), where the first circuit reached 80 uA against 27.9 uA at slow. 128 channels whose references start together therefore draw at most 1.154 times their final current. A change of range settles to 0.5 LSB of the new range within 17.4 to 19.9 us, with the supply current at most 1.014 times the action-potential value.
+
+Over the 30 mismatch samples LFP full scale spans 2.390 to 2.677 uA and the DAC's own gain error −0.22 to +0.45 %. The model of the LFP range agrees with the transistors' worst INL within 0.0006 to 0.0032 LSB of the range over the five samples at typical, with worst INL from 0.29 to 0.55 LSB.
 Ageing
 ------
 
 The ageing law shifts the threshold of every MOS device of the decoder and core by its DC stress at mid-code (code 128), taken from one operating point at the typical corner. A PMOS device shifts by 15 mV × (|VGS| / 0.6 V)^3. An NMOS device shifts by 15 mV × (VDS / 0.6 V)^3 while it conducts (|ID| of 1 nA or more), and not at all otherwise. A positive shift raises |Vth| of both types. The ageing bench adds each shift to the device's threshold offset and measures codes 255 and 128 before and after in the same ngspice process. The bench reference, the load and the bench sources are not aged, and the register, which only holds the levels of the on lines, is not part of this DC bench.
 
-The shift reached 669 devices, at most 120 mV. Full scale moved by 0.029 LSB and mid-code by 0.016 LSB (limit 0.5 LSB each). The source-drain voltage of an array unit rose from 0.233 to 0.243 V because the PMOS diode of the cascode bias shifts by 16.2 mV and the cascodes by 3.9 mV. The diode units see the same rise, so the ratio holds. The largest shifts, up to 120 mV, fall on logic and driver devices with the full supply on their gates, which only switch.
+The shift reached 881 devices, at most 120 mV. Full scale moved by 0.030 LSB and mid-code by 0.015 LSB (limit 0.5 LSB each). The source-drain voltage of an array unit rose from 0.232 to 0.242 V because the PMOS diode of the cascode bias shifts by 16.2 mV and the cascodes by 3.9 mV. The diode units see the same rise, so the ratio holds. The largest shifts, up to 120 mV, fall on logic and driver devices with the full supply on their gates, which only switch.
+
+In the LFP range the rows take the worse of two histories, each a stress at mid-code followed by the LFP range's codes 255 and 128: stressed in the action-potential range, where the 90 idle units' cascodes see VSG5, LFP full scale moved by 0.070 LSB and mid-code by 0.033 LSB of the range; stressed in the LFP range, by 0.015 and 0.006 LSB (typical). The LFP bias note gives the same figures at fast, outside the rows' corner, where the diode's own cascode is in triode.
 
 Area
 ----
 
-The drawn unit array is 18,970 um² (``idac_array.area_um2`` from ``signoff run signoff/idac_array.toml``), 13 by 27 units of 12.6 by 3.45 um with its ring of dummies and vdd shields. It is DRC clean and matches its netlist in LVS. The routed logic has 84 cells (the 52 of the Yosys netlist, 26 buffers that the flow adds to repair hold on the on lines and 6 cells of the clock tree) on a core of 3,774 um² at 38 % utilisation, inside the flow's die of 97.7 by 97.7 um. The mirror, bias and 19 steering cells are not drawn yet, so the area of the whole IP is not known.
+The drawn unit array is 23,792 um² (``idac_array.area_um2`` from ``signoff run signoff/idac_array.toml`` in the sign-off run), 13 by 35 units of 12.6 by 3.45 um with its ring of dummies and vdd shields, the 90 units of the LFP line placed with the rest as a common centroid. It is DRC clean and matches its netlist in LVS (910 devices and 25 ports). The routed logic is given under Logic. The mirror, bias and 19 steering cells are not drawn yet, so the area of the whole IP is not known.
 
 Logic
 -----
 
 The decoder and the code register are synthesised together by Yosys onto sg13g2_stdcell: 20 flip-flops (sg13g2_dfrbpq_1) with asynchronous clear, 19 for the on lines and one for the range, 12 buffers that delay the binary bits like the thermometer logic, and 21 gates, 1,228 um² of cells at the typical Liberty (``build/decoder/idac_logic.stat``). The transient benches simulate this netlist as the kit's transistors. The routed netlist, with the flow's repair buffers and clock tree, is not simulated in ngspice.
 
-The flow bench runs the kit's stock OpenROAD flow on this netlist with the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, a 5 % derate and a 20 ns clk, and times the routed design with the code timing above as input and output delays. Each of the four timing reports holds 57 constrained paths: 19 from code to the flip-flops, 19 from rst_n to their clear pins (recovery in the setup report, removal in the hold report) and 19 from the flip-flops to the on lines. The worst setup slack is 4.451 ns at slow (code[7] to a flip-flop) and the worst hold slack 0.273 ns at fast (a flip-flop to on[5]). The detailed router ends with no violation.
+The flow bench runs the kit's stock OpenROAD flow on this netlist with the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, a 5 % derate and a 20 ns clk, and times the routed design with the code timing above as input and output delays. Each of the four timing reports holds 60 constrained paths: 20 from code and lfp to the flip-flops, 20 from rst_n to their clear pins (recovery in the setup report, removal in the hold report) and 20 from the flip-flops to the on lines and lfp_on. The worst setup slack is 4.467 ns at slow (code[7] to a flip-flop) and the worst hold slack 0.274 ns at fast (a flip-flop to on[3]). The routed design area is 1,477 um² at 39 % utilisation, and the detailed router ends with no violation.
 
-The logic testbench drives the RTL decoder and register into the model through every code three times (ascending, folded and in a fixed-seed shuffle), moves the code pins with clk idle, and asserts rst_n from power-up and in the middle of codes, with clk high and low. Its 2,746 checks of the on lines and the current find no failure and no unknown output. With the thermometer planted off by one it finds 2,450 failures.
+The logic testbench drives the RTL decoder and register into the model through every code three times (ascending, folded and in a fixed-seed shuffle), moves the code pins with clk idle, and asserts rst_n from power-up and in the middle of codes, with clk high and low. It does the same in the LFP range, changes the range with the code, and checks that rst_n returns the action-potential range. Its 11,295 checks of the on lines, the range output and the current find no failure and no unknown output. With the thermometer planted off by one it finds 6,820 failures.
 
 Real-number model
 -----------------
@@ -334,13 +440,13 @@ Plots
 
 .. figure:: datasheet_step.png
 
-   Full-scale step from code 0 to 255 and back, loaded by the NMOS diode and 1 pF, at the three corners, with the 0.5 LSB band around the final values in the insets. The switching glitch in the first few nanoseconds (−195 uA and +75 uA at its peaks) is clipped. Settling bench of the sign-off run, extracted array.
+   Full-scale step from code 0 to 255 and back, loaded by the NMOS diode and 1 pF, at the three corners, with the 0.5 LSB band around the final values in the insets. The switching glitch in the first few nanoseconds is clipped. Its peaks are −420 and +124 uA at typical, −262 and +119 uA at slow and −577 and +113 uA at fast in this run, against −195 and +75 uA in the earlier record of the datasheet; the change was not investigated. Settling bench of the sign-off run, extracted array.
 
 .. figure:: idac_array.png
 
-   The drawn unit array, 13 by 27 units with the one-unit bit on the centre cell, drawn by ``layout/idac_array.tcl`` from the array map (``make plot``).
+   The drawn unit array, 13 by 35 units with the one-unit bit on the centre cell, drawn by ``layout/idac_array.tcl`` from the array map (``make plot``).
 
 What was not run
 ----------------
 
-The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run in the transient benches or at the corner crossings. Noise was not simulated. The routed logic with its repair buffers was timed but not simulated in ngspice. The crossings of supply, temperature and passives (``make crossings``) were run before the register was added and meet every limit on the extracted array (power-up, power, settling and compliance), with a power-up overshoot to 76.6 uA at the slow corner while the cascode bias catches up.
+The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run in the transient benches or at the corner crossings. Noise and supply rejection were not simulated in either range. The routed logic with its repair buffers was timed but not simulated in ngspice. The linearity staircases drive the on lines from bench sources, so the decoder and register are simulated only in the transient benches. The ``line_leak`` and ``headroom`` benches have no row and run only by ``signoff sim``, outside the sign-off run. The model population (``make population``) was not rerun after the LFP range was added. The crossings (``make crossings``) were rerun with the register and both ranges before the start pull-up of vswh was added, and were not repeated after it.

@@ -21,7 +21,7 @@ The plan's headroom table asks VSD2 of 0.1 V or more of the diode. That budget i
 Figures
 -------
 
-``signoff sim signoff/idac.toml headroom --corner C`` (nominal devices, extracted array, the rest schematic), code 255 with the output held at 0.6 V, 1 uA ideal reference:
+``signoff sim signoff/idac.toml headroom --corner C`` (nominal devices, extracted array, the rest schematic, with the start pull-up below), code 255 with the output held at 0.6 V, 1 uA ideal reference:
 
 .. list-table::
    :header-rows: 1
@@ -45,22 +45,22 @@ Figures
      - 1.036
      - 0.989
      - 0.990
+     - 0.873
      - 0.871
-     - 0.870
    * - vdd − vswh (V)
      - 0.062
      - 0.044
      - 0.211
      - 0.210
+     - 0.447
      - 0.449
-     - 0.450
    * - vswh − cell node of segment 15 (V)
      - 0.390
      - 0.433
      - 0.376
      - 0.388
-     - 0.263
-     - 0.269
+     - 0.265
+     - 0.270
    * - VSD1 diode / array (V)
      - 0.221 / 0.221
      - 0.216 / 0.216
@@ -76,14 +76,21 @@ Figures
      - 0.149 / 0.476
      - 0.026 / 0.481
    * - bias current (uA)
-     - 0.647
+     - 0.648
      - 0.299
      - 0.680
      - 0.321
-     - 0.719
-     - 0.347
+     - 0.720
+     - 0.348
+   * - vdd − sense (V)
+     - 0.064
+     - 0.037
+     - 0.069
+     - 0.042
+     - 0.075
+     - 0.055
 
-The bias current is the core's supply current less iref and the output, so it holds the leakage of every off device as well. The LFP bias draws at most 0.35 uA against the 0.5 uA allowed. vswh stays at or below vdd and 0.8 V or more at slow, and 0.26 V or more above the highest switch source, so the off dump switches stay off in both ranges. The array's VSD2 at slow with the output at 0.6 V is 0.231 V (AP) and 0.261 V (LFP), against 0.15 V and 0.1 V.
+The bias current is the core's supply current less iref and the output, so it holds the leakage of every off device as well. The LFP bias draws at most 0.35 uA against the 0.5 uA allowed. vswh stays at or below vdd and 0.8 V or more at slow, and 0.26 V or more above the highest switch source, so the off dump switches stay off in both ranges. sense sits 0.037 to 0.075 V below vdd, so the start path and its pull-up are off. The array's VSD2 at slow with the output at 0.6 V is 0.231 V (AP) and 0.261 V (LFP), against 0.15 V and 0.1 V.
 
 Ageing, ``signoff sim signoff/idac.toml ageing`` (nominal devices, extracted array, the rest schematic), LFP range, in LSB of the range, the worse of the two histories being the row's figure:
 
@@ -107,7 +114,7 @@ The weak-inversion stack, its figures and its devices are recorded here only; th
 Start path
 ----------
 
-With every copy on vbp empty before the reference starts, M5 carries nothing and vcas floats near vdd, which holds the diode's cascodes off while vbp falls past its final value. The start path holds the cascodes on without a loop in normal operation. A cascoded replica of one unit (``xmr1``, ``xmr2``, its cascode on vcas) is set against two thirds of a bare copy (``xmd1`` into the three NMOS diodes ``xmnd0`` to ``xmnd2``, mirrored by ``xmns0`` and ``xmns1``). While the cascodes conduct, the replica wins, its node ``sense`` sits near vdd and the pull-down ``xmst`` has VGS of −0.26 V or less at every corner, so it is off. When vcas holds the cascodes off, the replica carries nothing, sense falls and ``xmst`` pulls vcas down through ``xmsm``, which mirrors the bare copy's current and so limits the pull to a few hundred copies' current, and to nothing while there is no reference. Runs (``signoff sim``, schematic core, extracted array, nominal): reference_step and lfp_reference_step peak ratios below 1.04 at every corner, and range_change settles within 20 us with a peak ratio of 1.014 (the rows' table in the datasheet gives each corner's run).
+With every copy on vbp empty before the reference starts, M5 carries nothing and vcas floats near vdd, which holds the diode's cascodes off while vbp falls past its final value. The start path holds the cascodes on without a loop in normal operation. A cascoded replica of one unit (``xmr1``, ``xmr2``, its cascode on vcas) is set against two thirds of a bare copy (``xmd1`` into the three NMOS diodes ``xmnd0`` to ``xmnd2``, mirrored by ``xmns0`` and ``xmns1``). While the cascodes conduct, the replica wins, its node ``sense`` sits near vdd and the pull-down ``xmst`` has VGS of −0.26 V or less at every corner, so it is off. When vcas holds the cascodes off, the replica carries nothing, sense falls and ``xmst`` pulls vcas down through ``xmsm``, which mirrors the bare copy's current and so limits the pull to a few hundred copies' current, and to nothing while there is no reference. In the sign-off run of a clean clone (nominal, extracted array, the rest schematic, with the start pull-up below) the supply current peaks at 1.115, 1.154 and 1.003 times its final value at typical, slow and fast in the action-potential range and at 1.028, 1.034 and 1.107 in the LFP range, and range_change settles within 17.4 to 19.9 us with a peak ratio of 1.014.
 
 Start pull-up of vswh
 ---------------------

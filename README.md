@@ -32,54 +32,75 @@ The code register loads on the rising clk edge and is cleared by rst_n without c
 
 ## Results
 
-Every figure below comes from one run, the whole sign-off `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (895 s on this machine's 8 cores, the whole of CI). The unit array is simulated from its drawn layout, extracted by Magic with wiring capacitance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors. The model row compares the real-number model with the transistors of the same sample, the logic rows come from Icarus, and the flow rows from the logic's routed layout. Nominal devices unless the row says mismatch. The datasheet (`doc/datasheet.rst`) holds the same figures with their plots.
+Every figure below comes from one run, the whole sign-off `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (3,109 s on this machine's 8 cores, the whole of CI). The unit array is simulated from its drawn layout, extracted by Magic with wiring capacitance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors. The model rows compare the real-number model with the transistors of the same sample, the logic rows come from Icarus, and the flow rows from the logic's routed layout. Nominal devices unless the row says mismatch.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| full_scale (uA) | 24.735 to 26.265 | 25.546 | 25.413 | 25.646 | linearity, nominal |
-| dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.219 | 0.234 | 0.206 | linearity |
-| inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.255 | 0.273 | 0.240 | linearity |
-| inl_stretch (LSB, stretch goal) | 0.5 | 0.255 | 0.273 | 0.240 | linearity |
-| compliance (LSB) | 0.5 | | 0.0065 | | compliance |
-| ageing_full_scale (LSB) | 0.5 | 0.029 | | | ageing |
-| ageing_mid_code (LSB) | 0.5 | 0.016 | | | ageing |
-| power (uW) | 80 | 33.7 | | | power |
-| settling (us, stretch goal) | 2.0 | 0.057 | 0.053 | 0.067 | settling |
-| function_typical (LSB) | 0.25 | 0.057 | | | function |
-| function (LSB) | 0.5 | 0.057 | 0.061 | 0.067 | function |
-| function_full_scale (uA) | 24.735 to 26.265 | 25.546 | 25.413 | 25.647 | function |
-| model_agreement (LSB, worst of 5 mismatch samples) | 0.2 | 0.00037 | | | model |
+| full_scale (uA) | 24.735 to 26.265 | 25.525 | 25.403 | 25.602 | linearity, nominal |
+| dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.187 | 0.200 | 0.176 | linearity |
+| inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.303 | 0.325 | 0.285 | linearity |
+| inl_stretch (LSB, stretch goal) | 0.5 | 0.303 | 0.325 | 0.285 | linearity |
+| compliance (LSB) | 0.5 | | 0.0072 | | compliance |
+| ageing_full_scale (LSB) | 0.5 | 0.030 | | | ageing |
+| ageing_mid_code (LSB) | 0.5 | 0.015 | | | ageing |
+| power (uW) | 80 | 33.9 | | | power |
+| settling (us, stretch goal) | 2.0 | 0.065 | 0.051 | 0.074 | settling |
+| function_typical (LSB) | 0.25 | 0.050 | | | function |
+| function (LSB) | 0.5 | 0.050 | 0.365 | 0.035 | function |
+| function_full_scale (uA) | 24.735 to 26.265 | 25.525 | 25.403 | 25.602 | function |
+| model_agreement (LSB, worst of 5 mismatch samples) | 0.2 | 0.00053 | | | model |
 | decoder_bench (failed checks) | 0 | 0 | | | decoder |
 | decoder_reset (unknown outputs) | 0 | 0 | | | decoder |
-| flow_setup_slack (ns) | 0 or more | 4.451 | | | flow, worst at the slow Liberty corner |
-| flow_hold_slack (ns) | 0 or more | 0.273 | | | flow, worst at the fast Liberty corner |
+| flow_setup_slack (ns) | 0 or more | 4.467 | | | flow, worst at the slow Liberty corner |
+| flow_hold_slack (ns) | 0 or more | 0.274 | | | flow, worst at the fast Liberty corner |
 | flow_violations | 0 | 0 | | | flow |
 
-Every row with its corners is met, the stretch rows too. The worst DNL and INL under mismatch fall on sample 9 at every corner. With nominal devices the same bench gives DNL of 0.0024, 0.0020 and 0.0027 LSB and INL of 0.0030, 0.0017 and 0.0022 LSB at typical, slow and fast. One unit's σ(I)/I, taken from the segment currents of the 30 mismatch samples, is 1.1 to 1.2 % (`doc/unit_sizing.rst`).
+The rows of the local-field-potential range, in LSB of that range (10 nA) where the unit is LSB:
 
-The function bench holds rst_n low through power-up, releases it 10 ns ahead of the first write, and loads every code with one clk pulse. Its worst error comes from the reset window, in which the output of the dumped DAC moves by a few nanoamperes while the bias settles after the reference starts. The written codes lie within 0.0006 LSB of their endpoint line at every corner.
+| Row | Limit | typical | slow | fast | Bench |
+|---|---|---|---|---|---|
+| lfp_full_scale (uA) | 2.4735 to 2.6265 | 2.562 | 2.548 | 2.577 | lfp_linearity, nominal |
+| lfp_dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.327 | 0.364 | 0.299 | lfp_linearity |
+| lfp_inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.550 | 0.610 | 0.504 | lfp_linearity |
+| lfp_inl_stretch (LSB, stretch goal) | 0.5 | 0.550 | 0.610 | 0.504 | lfp_linearity, missed |
+| lfp_compliance (LSB) | 0.5 | | 0.0074 | | lfp_compliance |
+| lfp_ageing_full_scale (LSB) | 0.5 | 0.070 | | | ageing |
+| lfp_ageing_mid_code (LSB) | 0.5 | 0.033 | | | ageing |
+| lfp_power (uW) | 7 | 5.89 | | | lfp_power |
+| lfp_settling (us, stretch goal) | 2.0 | 0.508 | 0.578 | 0.484 | lfp_settling |
+| lfp_function (LSB) | 0.5 | 0.045 | 0.056 | 0.0046 | lfp_function |
+| range_change (us) | 200 | 18.84 | 17.37 | 19.94 | range_change |
+| range_change_peak (× final supply current) | 1.25 | 1.014 | 1.014 | 1.014 | range_change |
+| reference_step (× final supply current) | 1.25 | 1.115 | 1.154 | 1.003 | reference_step |
+| lfp_reference_step (× final supply current) | 1.5 | 1.028 | 1.034 | 1.107 | lfp_reference_step |
+| lfp_model_agreement (LSB, worst of 5 mismatch samples) | 0.2 | 0.0032 | | | lfp_model |
 
-Full scale is untrimmed. Over the 30 mismatch samples it spans 23.96 to 26.75 uA, which includes the bench reference's own NMOS mirror. The DAC's own gain, iout at code 255 over the current drawn from the iref pin, is 25.477, 25.488 and 25.453 at typical, slow and fast with nominal devices (ideally 25.5), a gain error of −0.09, −0.05 and −0.19 %. Over the mismatch samples the gain error spans −0.46 to +0.69 %.
+Every row with its corners is met, and so are the stretch rows of the action-potential range and lfp_settling. The stretch row lfp_inl_stretch is missed at every corner and stands in `signoff/pending`: a unit at 10 nA has a gm/ID near 22 /V against 12.6 /V at 100 nA, so its current mismatch is about 1.75 times larger. The worst DNL under mismatch falls on sample 7 in the action-potential range and on sample 3 in the LFP range, the worst INL on sample 4 in both. With nominal devices the linearity bench gives DNL of 0.0036, 0.0029 and 0.0053 LSB and INL of 0.0040, 0.0027 and 0.0057 LSB at typical, slow and fast, and the LFP bench DNL of 0.010, 0.040 and 0.012 LSB and INL of 0.008, 0.034 and 0.007 LSB of its range. One unit's σ(I)/I at 100 nA is 1.1 to 1.2 % (`doc/unit_sizing.rst`, from an earlier run).
 
-VSD1 of a diode unit and an array unit at full scale is 0.233 V for both at typical, 0.221 V for both at slow, and 0.238 and 0.239 V at fast (linearity bench, nominal). The ageing bench raises VSD1 of the array unit from 0.233 to 0.243 V.
+The linearity staircases and the model benches drive the on lines from bench sources (`benches/fixture_lines.spice`), and the mismatch samples are therefore new draws against the runs that still had the decoder in them. The function bench holds rst_n low through power-up, releases it 10 ns ahead of the first write, and loads every code with one clk pulse. Its worst error comes from the reset window, which it reads from 5 us after the reference starts: at slow the start pull-up of vswh couples a 36.5 nA spike into the dumped output at 20 us (`doc/lfp_bias.rst`).
 
-The power bench also prints the energy of one write: 0.46 pJ for a write that keeps code 255, and 1.40 and 1.31 pJ for writes from 255 to 0 and from 0 to 255 (typical).
+Full scale is untrimmed. Over the 30 mismatch samples it spans 23.80 to 26.63 uA, and 2.390 to 2.677 uA in the LFP range, which includes the bench reference's own NMOS mirror. The DAC's own gain, iout at code 255 over the current drawn from the iref pin, is 25.455, 25.478 and 25.408 at typical, slow and fast with nominal devices (ideally 25.5), a gain error of −0.17, −0.09 and −0.36 %, and 2.5498, 2.5498 and 2.5533 in the LFP range (ideally 2.55), −0.010, −0.010 and +0.131 %. Over the mismatch samples the gain error spans −0.68 to +0.22 % and −0.22 to +0.45 %.
 
-The drawn array is 18,970 um² (`idac_array.area_um2` from `signoff run signoff/idac_array.toml`), 13 by 27 units of 12.6 by 3.45 um, with its own configuration of kind analog: DRC clean, LVS matched, and its segment row (each segment against sixteen units, nominal) below 1e-11 %. A picture is in `doc/idac_array.png`. The routed logic has 84 cells on a core of 3,774 um².
+VSD1 of a diode unit and an array unit at full scale is 0.231 and 0.232 V at typical, 0.221 V for both at slow and 0.235 and 0.236 V at fast (linearity bench, nominal), and in the LFP range 0.229 and 0.230, 0.216 and 0.216, and 0.221 and 0.239 V. At fast the LFP diode's own cascode is in triode (VSD2 0.026 V), which the LFP bias note explains. The ageing bench raises VSD1 of the array unit from 0.232 to 0.242 V.
 
-The slowest benches of the sign-off run are the three function transients (174 to 190 s each with eight runs side by side), the five model samples (126 to 137 s) and the 33 linearity staircases (91 to 120 s). The spec group took 631 s, the four planted faults 188 s and the array's own configuration about 30 s.
+The power bench also prints the energy of one write: 0.48 pJ for a write that keeps code 255, and 1.43 and 1.33 pJ for writes from 255 to 0 and from 0 to 255 (typical).
+
+The drawn array is 23,792 um² (`idac_array.area_um2` from `signoff run signoff/idac_array.toml` in the same CI run), 13 by 35 units of 12.6 by 3.45 um, with its own configuration of kind analog: DRC clean, LVS matched, and its segment row (each segment against sixteen units, nominal) below 1e-11 %. A picture is in `doc/idac_array.png`.
+
+CI took 3,109 s, against the 30 minutes that the specification aims at, so the aim is missed on this machine and stands in `signoff/pending`. The spec group of the sign-off took 2,579 s and its planted faults 526 s, with the unit tests, the LU.b check and the array's own configuration beside them. The slowest benches are the 33 action-potential staircases (161 to 235 s each with eight runs side by side) and the 33 LFP staircases (152 to 201 s), then the three LFP function transients (504 to 513 s), the three function transients (417 to 448 s) and the five samples of each model bench (232 to 312 s). A staircase spends about 15,000 Newton iterations on about 5,200 time points, and on this machine each iteration of the extracted array with the rest of the core takes about 10 ms.
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| segment_15_units, segment 8 one unit short | array map, so layout and netlist both lose it | function_typical (0.50 LSB against 0.25); the model's worst INL moves from 0.002 to 0.50 LSB with it (model bench at typical, nominal, on a patched copy while designing) |
-| mirror_replica_gate_vdd, the diode's replica switch gated off | `idac_mirror` schematic | compliance (299 LSB against 0.5) |
+| segment_15_units, segment 8 one unit short | array map, so layout and netlist both lose it | function_typical (0.499 LSB against 0.25) |
+| mirror_replica_gate_vdd, the diode's replica switch gated off | `idac_mirror` schematic | compliance (298.6 LSB against 0.5) |
 | cascode_gate_vss, the unit's cascode gates on vss | `idac_unit` schematic | not caught, a listed miss: the patch reaches only the array's LVS, not its extraction |
 | unit_on_neighbour_line, one unit drawn onto the next segment's line | layout script | the array's LVS |
-| thermometer_off_by_one, one segment too many below code 240 | decoder RTL | decoder_bench (2,450 failed checks against 0) |
+| thermometer_off_by_one, one segment too many below code 240 | decoder RTL | decoder_bench (6,820 failed checks against 0) |
+| lfp_80_units, 80 units on the LFP line instead of 90 | array map | lfp_full_scale (2.831 to 2.863 uA against at most 2.6265, every corner) |
 
-A population of 10,000 mismatch samples through the model, with one unit's spread taken from ten transistor samples of the model bench, meets every DNL and INL limit in every sample (`make population`, `doc/model_population.rst`).
+A population of 10,000 mismatch samples through the model, with one unit's spread taken from ten transistor samples of the model bench, meets every DNL and INL limit in every sample (`make population`, `doc/model_population.rst`). It was run before the LFP range was added and was not repeated.
 
-The crossings of supply, temperature and passives (`make crossings CROSSINGS_JOBS=8`, outside CI, 921 s) ran the shortest benches of both ranges, the reference steps and the power-up with the register on the extracted array. Every row holds at every crossing. Against the typical-corner limit of lfp_power, fast_wcs draws 7.053 uW, from the 1.32 V supply. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 20.2 to 23.3 us after the reference starts, with the output peaking at 29.4 uA at slow (76.6 uA before the bias's start path). A reference that ramps with the supply peaks the supply current at 1.0001 times its final value (`doc/crossings.rst`).
+The crossings of supply, temperature and passives (`make crossings CROSSINGS_JOBS=8`, outside CI, 921 s) ran the shortest benches of both ranges, the reference steps and the power-up with the register on the extracted array, before the start pull-up of vswh was added. Every row holds at every crossing. Against the typical-corner limit of lfp_power, fast_wcs draws 7.053 uW, from the 1.32 V supply. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 20.2 to 23.3 us after the reference starts, with the output peaking at 29.4 uA at slow (76.6 uA before the bias's start path). A reference that ramps with the supply peaks the supply current at 1.0001 times its final value (`doc/crossings.rst`).
 
 ## Use
 
