@@ -38,7 +38,7 @@ The four most significant bits select 0 to 15 segments of 16 units through a the
      - closes the diode around its 10 units through an always-on replica of the output switch, and around the 90 LFP units through a second replica that conducts only in the LFP range
    * - idac_bias
      - xschem leaf
-     - cascode gate vcas and driver supply vswh from bare copies of the diode's gate, more of them in the LFP range, and a start path that pulls vcas down only while the cascodes are held off
+     - cascode gate vcas and driver supply vswh from bare copies of the diode's gate, more of them in the LFP range, and a start path that pulls vcas down, and vswh up, only while the cascodes are held off
    * - idac_switch
      - xschem leaf
      - steering pair and low-swing driver, one per weight
