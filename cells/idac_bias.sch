@@ -168,7 +168,7 @@ C {lab_pin.sym} 950 360 0 1 {name=l36 lab=vss}
 T {m5 in strong inversion in both ranges, vcas = vdd - vsg5.
 action-potential range, 200 nA: vsd1 = vsg5 - vsg2 near 0.23 V.
 lfp range, 100 nA: vsg2 of a 10 nA unit falls more than vsg5,
-so vsd1 stays 0.22 to 0.24 V at every corner and every m1 is
+so vsd1 stays 0.215 to 0.24 V at every corner and every m1 is
 saturated, which a cascode's ageing then barely moves. at fast
 vsg1 is only 0.25 V and the diode's own cascode goes into
 triode, so the diode's vsd1 sits near vsg1 (bias note)} -120 720 0 0 0.3 0.3 {}

@@ -59,8 +59,7 @@ in series: in the lfp range its gate is 0
 and its leak from nmid joins the diode's
 current. at fast a 0.15/1 um device leaks
 3.5 nA (0.35 % of lfp gain), 0.15/0.13 um
-0.26 nA (the halo raises vt), two in series
-0.086 nA} -120 410 0 0 0.3 0.3 {}
+0.26 nA, two in series 0.086 nA} -120 410 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=xmlr0
 l=0.13u
 w=2u

@@ -31,7 +31,7 @@ In ``idac_mirror`` the LFP line's replica is two legs in series, with their midd
    * - two 0.15/0.13 um in series
      - 0.086
 
-3.5 nA is 0.35 % of the 1 uA that the LFP diode carries, which with the smaller leaks of other off devices makes the +0.48 %. The shortest device leaks least, since the halo implants raise its threshold. The ageing model shifts every device that carries 1 nA or more, so the leaking pull-down itself aged by about 85 mV, its leak changed, and the diode's current moved with it: that was the 0.86 LSB.
+3.5 nA is 0.35 % of the 1 uA that the LFP diode carries, which with the smaller leaks of other off devices makes the +0.48 %. The shortest device leaked least in these runs; why was not examined. The ageing model shifts every device that carries 1 nA or more, so the leaking pull-down itself aged by about 85 mV, its leak changed, and the diode's current moved with it: that was the 0.86 LSB.
 
 Two other ways were tried and rejected. A PMOS pull-up of nmid to vdd instead of a pull-down: an off LFP leg (2/0.13 um) at VSD 0.25 V and VGS 0 then leaks 1.83 nA into vbp in the action-potential range, a gain error of 0.37 % there. A thick-oxide device leaks 2.7 pA (0.3/0.45 um), but the ageing model covers only sg13_lv devices, so its shift would not be judged.
 
