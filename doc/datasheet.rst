@@ -134,7 +134,7 @@ The three corners of every figure are typical (tt, 1.20 V, 37 °C), slow (ss, 1.
 Performance
 -----------
 
-Every figure in the tables below comes from one run, the whole sign-off ``signoff run signoff/idac.toml`` under ``.ci/run`` on a clean clone (3,109 s, the whole of CI on this machine's 8 cores). The unit array is simulated from its drawn layout as extracted by Magic, with wiring capacitance and no resistance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors from the Yosys netlist, except in the linearity staircases and model benches, whose on lines come from bench sources. signoff words every analog verdict as "met on the schematic", because those blocks are not drawn. The logic figures come from Icarus and from the routed layout of the OpenROAD flow. Nominal devices unless the row says mismatch. Every error is untrimmed.
+Every figure in the tables below comes from one run, the whole sign-off ``signoff run signoff/idac.toml`` under ``.ci/run`` on a clean clone (3,203 s, the whole of CI on this machine's 8 cores). The unit array is simulated from its drawn layout as extracted by Magic, with wiring capacitance and no resistance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors from the Yosys netlist, except in the linearity staircases and model benches, whose on lines come from bench sources. signoff words every analog verdict as "met on the schematic", because those blocks are not drawn. The logic figures come from Icarus and from the routed layout of the OpenROAD flow. Nominal devices unless the row says mismatch. Every error is untrimmed.
 
 .. list-table:: Specification rows, action-potential range
    :header-rows: 1

@@ -207,7 +207,7 @@ Local-field-potential range
      - serious
      - A start pull-up of vswh gated by the start path's sense node (the LFP bias note). Reset error 0.050, 0.365 and 0.035 LSB at typical, slow and fast in the sign-off run.
      - Rows function_typical and function.
-   * - CI took 3,109 s on a clean clone against the 30 minutes it aims at.
+   * - CI took 3,203 s on a clean clone against the 30 minutes it aims at.
      - moderate
      - Open. The staircases drive the on lines from bench sources and skip unmoved devices (the linearity staircase note); the rest is listed in the pending list.
      - The pending row ci_time.

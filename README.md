@@ -32,7 +32,7 @@ The code register loads on the rising clk edge and is cleared by rst_n without c
 
 ## Results
 
-Every figure below comes from one run, the whole sign-off `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (3,109 s on this machine's 8 cores, the whole of CI). The unit array is simulated from its drawn layout, extracted by Magic with wiring capacitance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors. The model rows compare the real-number model with the transistors of the same sample, the logic rows come from Icarus, and the flow rows from the logic's routed layout. Nominal devices unless the row says mismatch.
+Every figure below comes from one run, the whole sign-off `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (3,203 s on this machine's 8 cores, the whole of CI). The unit array is simulated from its drawn layout, extracted by Magic with wiring capacitance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors. The model rows compare the real-number model with the transistors of the same sample, the logic rows come from Icarus, and the flow rows from the logic's routed layout. Nominal devices unless the row says mismatch.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The power bench also prints the energy of one write: 0.48 pJ for a write that ke
 
 The drawn array is 23,792 um² (`idac_array.area_um2` from `signoff run signoff/idac_array.toml` in the same CI run), 13 by 35 units of 12.6 by 3.45 um, with its own configuration of kind analog: DRC clean, LVS matched, and its segment row (each segment against sixteen units, nominal) below 1e-11 %. A picture is in `doc/idac_array.png`.
 
-CI took 3,109 s, against the 30 minutes that the specification aims at, so the aim is missed on this machine and stands in `signoff/pending`. The spec group of the sign-off took 2,579 s and its planted faults 526 s, with the unit tests, the LU.b check and the array's own configuration beside them. The slowest benches are the 33 action-potential staircases (161 to 235 s each with eight runs side by side) and the 33 LFP staircases (152 to 201 s), then the three LFP function transients (504 to 513 s), the three function transients (417 to 448 s) and the five samples of each model bench (232 to 312 s). A staircase spends about 15,000 Newton iterations on about 5,200 time points, and on this machine each iteration of the extracted array with the rest of the core takes about 10 ms.
+CI took 3,203 s, against the 30 minutes that the specification aims at, so the aim is missed on this machine and stands in `signoff/pending`. The unit tests and the LU.b check ran first, then the sign-off, whose spec group took 2,610 s and its planted faults 447 s, with the array's own configuration beside it. The slowest benches are the 33 action-potential staircases (161 to 235 s each with eight runs side by side) and the 33 LFP staircases (152 to 201 s), then the three LFP function transients (504 to 513 s), the three function transients (417 to 448 s) and the five samples of each model bench (232 to 312 s). A staircase spends about 15,000 Newton iterations on about 5,200 time points, and on this machine each iteration of the extracted array with the rest of the core takes about 10 ms.
 
 | Fault | Planted in | Caught by |
 |---|---|---|
