@@ -10,6 +10,7 @@ include layout/rules.mk
 include crossings/crossings.mk
 include doc/plots.mk
 include model/model.mk
+include linearity/linearity.mk
 
 .PHONY: all build array run test signoff flow clean
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's transfer, compliance and step plots from a sign-off run folder."""
+"""Draws the datasheet's transfer plot from the transistor staircases of make linearity, and its compliance and step
+plots from a sign-off run folder."""
 
 import argparse
 import os
@@ -46,7 +47,7 @@ def load_linearity(run, folders):
     windows = sequence.schedule(str(SCHEDULE))
     profiles = []
     for corner in ["typical"] + [f"typical_sample_{index}" for index in range(1, SAMPLES + 1)]:
-        folder = _folder(run, "linearity", corner)
+        folder = _folder(run, "staircase", corner)
         name = folder / "transfer.txt"
         try:
             rows = sequence.ends(table.read(str(name), 2), windows)
@@ -105,14 +106,15 @@ def load_step(run, folders):
     return corners
 
 
-def load(run):
+def load(run, staircases):
     """Every plot's data, and the run folders read. Raises RunError or MeasureError."""
-    run = Path(run).absolute()
-    if not run.is_dir():
-        raise RunError(f"{run}: no such run folder")
+    run, staircases = Path(run).absolute(), Path(staircases).absolute()
+    for folder in (run, staircases):
+        if not folder.is_dir():
+            raise RunError(f"{folder}: no such run folder")
     folders = []
     data = {
-        "transfer": load_linearity(run, folders),
+        "transfer": load_linearity(staircases, folders),
         "compliance": load_compliance(run, folders),
         "step": load_step(run, folders),
     }
@@ -239,16 +241,17 @@ def draw(data, out, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots", description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/idac", help="sign-off run folder")
+    parser.add_argument("--staircases", default="build/linearity/sim", help="run folder of make linearity")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNGs")
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
         if not out.is_dir():
             raise RunError(f"{out}: no such output folder")
-        data, folders = load(args.run)
+        data, folders = load(args.run, args.staircases)
         for folder in folders:
             print(f"read {folder}")
-        for path in draw(data, out, args.run):
+        for path in draw(data, out, f"{args.run} and {args.staircases}"):
             print(f"wrote {path}")
     except (RunError, MeasureError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)

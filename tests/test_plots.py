@@ -63,9 +63,9 @@ def step(scale):
 def run(tmp_path):
     folder = tmp_path / "run"
     spec = folder / "spec"
-    write(spec / "linearity" / "typical" / "transfer.txt", staircase({128: 30e-9}))
+    write(spec / "staircase" / "typical" / "transfer.txt", staircase({128: 30e-9}))
     for index in range(1, 11):
-        write(spec / "linearity" / f"typical_sample_{index}" / "transfer.txt", staircase({10 * index: -20e-9}))
+        write(spec / "staircase" / f"typical_sample_{index}" / "transfer.txt", staircase({10 * index: -20e-9}))
     voltages = [0.2 + 0.01 * index for index in range(41)]
     write(spec / "compliance" / "slow" / "compliance.txt",
           [(voltage, 25.5e-6 - 20e-9 * (0.6 - voltage) / 0.4) for voltage in voltages])
@@ -82,7 +82,8 @@ def out(tmp_path):
 
 
 def draw(run, out):
-    return subprocess.run([sys.executable, str(SCRIPT), str(run), "--out", str(out)],
+    # the staircases of make linearity stand in the same folder as the sign-off's runs here
+    return subprocess.run([sys.executable, str(SCRIPT), str(run), "--staircases", str(run), "--out", str(out)],
                           capture_output=True, text=True, timeout=300)
 
 
@@ -94,7 +95,7 @@ def failed(done, out, *words):
 
 
 def test_known_answers(run):
-    data, folders = module().load(run)
+    data, folders = module().load(run, run)
     assert len(folders) == 15
 
     nominal = data["transfer"]["nominal"]
@@ -121,8 +122,14 @@ def test_missing_run_folder(tmp_path, out):
     failed(draw(tmp_path / "absent", out), out, "absent: no such run folder")
 
 
+def test_missing_staircase_folder(run, tmp_path, out):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(run), "--staircases", str(tmp_path / "absent"),
+                           "--out", str(out)], capture_output=True, text=True, timeout=300)
+    failed(done, out, "absent: no such run folder")
+
+
 def test_missing_sample(run, out):
-    shutil.rmtree(run / "spec" / "linearity" / "typical_sample_10")
+    shutil.rmtree(run / "spec" / "staircase" / "typical_sample_10")
     failed(draw(run, out), out, "typical_sample_10: no such run folder")
 
 
@@ -132,7 +139,7 @@ def test_missing_file(run, out):
 
 
 @pytest.mark.parametrize("case, target, reason", [
-    ("transfer_garbled.txt", "linearity/typical_sample_4/transfer.txt", "not a row of numbers"),
+    ("transfer_garbled.txt", "staircase/typical_sample_4/transfer.txt", "not a row of numbers"),
     ("compliance_garbled.txt", "compliance/slow/compliance.txt", "1 columns, 2 expected"),
     ("settling_garbled.txt", "settling/fast/settling.txt", "not a finite number"),
 ])
@@ -153,7 +160,7 @@ def test_draws(run, out):
     done = draw(run, out)
     assert done.returncode == 0, done.stderr
     assert done.stdout.count("read ") == 15
-    assert str(run / "spec" / "linearity" / "typical_sample_10") in done.stdout
+    assert str(run / "spec" / "staircase" / "typical_sample_10") in done.stdout
     assert sorted(path.name for path in out.iterdir()) == sorted(PLOTS)
     for name in PLOTS:
         image = (out / name).read_bytes()
