@@ -1,5 +1,6 @@
-"""Block runs of the DAC's transistors and the real-number model over them: line currents and output conductance
-from operating points with the output forced, each code's output voltage from the sample's own load."""
+"""Block runs of the DAC's transistors and the real-number model over them: line currents from the output switches
+and output conductance from operating points with the output forced, each code's output voltage from the sample's
+own load."""
 
 import importlib.util
 import math
@@ -57,10 +58,16 @@ VOLTAGE_FILE = population.VOLTAGE_FILE
 FORCING = 1e-3
 RELEASED = 1e15
 
-# codes that mix bits and segments, held against the model's sum of their lines
+# every line's current is its output switch's channel current with the line on, less the same with every line off:
+# the bits from code 15 and the segments from code 240, so that full scale and the codes that mix bits and segments
+# are operating points of their own, held against the model's sum of their lines
+LINE_CODES = (15, 240)
 MIXED_CODES = (127, 128, 239)
+SWITCH = "@n.xcore.xsw{line}.xmso.nsg13_lv_pmos[ids]"
 
-# in LSB of the range: a sum or a mixed code further from the model voids the run
+# in LSB of the range: an operating point whose switch currents do not add up to its output, a sum or a mixed
+# code further from the model, or full scale on the load further from it, voids the run
+SWITCH_LIMIT = 0.05
 SUM_LIMIT = 0.05
 MIXED_LIMIT = 0.05
 
@@ -79,6 +86,7 @@ SETTLED = 1e-6
 OP_OPTIONS = "option noopiter gminfactor=100"
 
 _BLOCK = re.compile(r"^\s*block_(\d+)_(\d+)mv\s*=\s*(\S+)\s*$", re.I)
+_SWITCH = re.compile(r"^\s*switch_(\d+)_(\d+)\s*=\s*(\S+)\s*$", re.I)
 _PIN = re.compile(r"^\s*pin_(\w+)\s*=\s*(\S+)\s*$", re.I)
 _LOADED = re.compile(r"^\s*loaded_(\w+)\s*=\s*(\S+)\s*$", re.I)
 _CODES = re.compile(r"^\.include\s+\"?(\S+?)_codes\.spice\"?\s*$", re.I)
@@ -88,15 +96,11 @@ def units(line):
     return 1 << line if line < BITS else 16
 
 
-def line_codes(line):
-    """(code, code) whose currents differ by exactly this line: a bit alone against code 0, a segment against the
-    thermometer count below it."""
+def on_code(line):
+    """The operating point whose switch current gives this line: code 15 for a bit, code 240 for a segment."""
     if not 0 <= line < LINES:
         raise MeasureError(f"no line {line}")
-    if line < BITS:
-        return 1 << line, 0
-    segment = line - BITS
-    return 16 * (segment + 1), 16 * segment
+    return LINE_CODES[line >= BITS]
 
 
 def millivolts(volts):
@@ -104,16 +108,18 @@ def millivolts(volts):
 
 
 def operating_points():
-    """Codes of the single operating points at vref: every line's pair and the mixed codes. Code 0 and full scale
-    come from the sweeps of the forcing source."""
-    codes = {code for line in range(LINES) for code in line_codes(line)} | set(MIXED_CODES)
-    return sorted(codes - {0, FULL_CODE})
+    """Codes of the single operating points at vref. Full scale comes from the sweep of the forcing source."""
+    return sorted({0, *LINE_CODES, *MIXED_CODES})
 
 
 def block_runs():
-    """(code, output voltage) of every block reading."""
+    """(code, output voltage) of every reading of the output current."""
     runs = [(code, VREF) for code in operating_points()]
-    return runs + [(code, vout) for code in (0, FULL_CODE) for vout in (VOUT_LOW, VREF, VOUT_HIGH)]
+    return runs + [(0, VOUT_LOW), (0, VOUT_HIGH)] + [(FULL_CODE, vout) for vout in (VOUT_LOW, VREF, VOUT_HIGH)]
+
+
+def switch_name(code, line):
+    return f"switch_{code}_{line}"
 
 
 def block_name(code, vout):
@@ -130,18 +136,27 @@ def _number(line, what):
     return value
 
 
-def read_blocks(text):
-    """{(code, millivolts): current} from the printed block readings."""
+def _readings(text, pattern, what):
     found = {}
     for line in text.splitlines():
-        match = _BLOCK.match(line)
+        match = pattern.match(line)
         if not match:
             continue
         key = int(match[1]), int(match[2])
         if key in found:
-            raise MeasureError(f"block reading of code {key[0]} at {key[1]} mV is printed twice")
-        found[key] = _number(line, "block reading")
+            raise MeasureError(f"{what} {key} is printed twice")
+        found[key] = _number(line, what)
     return found
+
+
+def read_blocks(text):
+    """{(code, millivolts): current} from the printed output readings."""
+    return _readings(text, _BLOCK, "block reading of code and millivolts")
+
+
+def read_switches(text):
+    """{(code, line): current} from the printed switch readings."""
+    return _readings(text, _SWITCH, "switch reading of code and line")
 
 
 def read_sweep(path, vectors):
@@ -153,10 +168,10 @@ def read_sweep(path, vectors):
     return [[row[0]] + row[1::2] for row in rows]
 
 
-def sweep_readings(rows, code, source):
-    """{(code, millivolts): current} at the low, reference and high output voltages of a sweep at one code."""
+def sweep_readings(rows, code, source, voltages=(VOUT_LOW, VREF, VOUT_HIGH)):
+    """{(code, millivolts): current} at the given output voltages of a sweep at one code."""
     found = {}
-    for vout in (VOUT_LOW, VREF, VOUT_HIGH):
+    for vout in voltages:
         near = [row[1] for row in rows if abs(row[0] - vout) < 1e-6]
         if len(near) != 1:
             raise MeasureError(f"{source}: {len(near)} rows at {vout:g} V, one expected")
@@ -171,7 +186,13 @@ def reading(blocks, code, vout):
     return blocks[key]
 
 
-def parameters(blocks, vref=VREF, low=VOUT_LOW, high=VOUT_HIGH):
+def switch(switches, code, line):
+    if (code, line) not in switches:
+        raise MeasureError(f"no switch reading of line {line} at code {code}")
+    return switches[(code, line)]
+
+
+def parameters(blocks, switches, vref=VREF, low=VOUT_LOW, high=VOUT_HIGH):
     """The model's parameters from the block readings, in the order of its parameter file."""
     if not high > low:
         raise MeasureError(f"the output voltages {low:g} and {high:g} V must rise")
@@ -183,8 +204,7 @@ def parameters(blocks, vref=VREF, low=VOUT_LOW, high=VOUT_HIGH):
     found["unit_conductance"] = (full - empty) / (high - low) / FULL_CODE
 
     for line in range(LINES):
-        on, off = line_codes(line)
-        found[f"line{line}"] = reading(blocks, on, vref) - reading(blocks, off, vref)
+        found[f"line{line}"] = switch(switches, on_code(line), line) - switch(switches, 0, line)
     return found
 
 
@@ -195,6 +215,20 @@ def parameter_text(found, prefix=""):
 def at_vref(found, code):
     """The model's current of a code at vref, the sum of its lines and the code 0 current."""
     return found["zero_current"] + sum(found[f"line{line}"] for line in range(LINES) if gen_codes.line_level(code, line))
+
+
+def switch_error(blocks, switches, lsb):
+    """Worst difference, in LSB of the range, between an operating point's output current and its switches' sum.
+    Beyond its limit the switch readings are not the output's and the run is void."""
+    errors = {}
+    for code in operating_points():
+        total = sum(switch(switches, code, line) for line in range(LINES))
+        errors[code] = (reading(blocks, code, VREF) - total) / lsb
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    if not abs(errors[worst]) <= SWITCH_LIMIT:
+        raise MeasureError(f"the switch currents of code {worst} miss its output current by {errors[worst]:.4g} LSB, "
+                           f"more than {SWITCH_LIMIT:g}")
+    return abs(errors[worst])
 
 
 def block_checks(found, blocks, lsb):
@@ -350,7 +384,10 @@ def block_commands(vdd, dac_range):
     lines.append(f"alter vforce dc={VREF}")
     for code in operating_points():
         name = block_name(code, VREF)
-        lines += [*line_commands(code, vdd), "op", f"let {name} = {CURRENT}", f"print {name}", *_pin(name, pin)]
+        switches = [switch_name(code, line) for line in range(LINES)]
+        lines += [*line_commands(code, vdd), "op", f"let {name} = {CURRENT}", f"print {name}",
+                  *(f"let {switch_name(code, line)} = {SWITCH.format(line=line)}" for line in range(LINES)),
+                  f"print {' '.join(switches)}", *_pin(name, pin)]
 
     lines += [*line_commands(FULL_CODE, vdd), f"dc vforce {VOUT_LOW} {VOUT_HIGH} {VREF - VOUT_LOW}",
               f"wrdata {FULL_SCALE_SWEEP} {CURRENT}", *_pin("full_scale_sweep", pin)]
@@ -427,13 +464,15 @@ def evaluate(folder, printed, dac_range, vdd):
     if dac_range.pin:
         check_pin(printed, vdd, pin_runs())
     blocks = read_blocks(printed)
+    switches = read_switches(printed)
     blocks.update(sweep_readings(read_sweep(folder / FULL_SCALE_SWEEP, 1), FULL_CODE, FULL_SCALE_SWEEP))
     load_rows = read_sweep(folder / LOAD_SWEEP_FILE, 3)
-    blocks.update(sweep_readings(load_rows, 0, LOAD_SWEEP_FILE))
+    blocks.update(sweep_readings(load_rows, 0, LOAD_SWEEP_FILE, (VOUT_LOW, VOUT_HIGH)))
     curve = LoadCurve(load_rows, LOAD_SWEEP_FILE)
     loaded = read_loaded(printed)
 
-    found = parameters(blocks)
+    found = parameters(blocks, switches)
+    kirchhoff = switch_error(blocks, switches, dac_range.lsb)
     sum_error, mixed_error = block_checks(found, blocks, dac_range.lsb)
     (folder / PARAMETER_FILE).write_text(parameter_text(found, dac_range.prefix))
     currents, voltages = solve(folder, curve, dac_range.name == "lfp")
@@ -446,6 +485,7 @@ def evaluate(folder, printed, dac_range, vdd):
         raise MeasureError("no current in the iref pin at full scale")
     gain = loaded["current"] / loaded["pin_current"]
     figures = {
+        "switch_error_lsb": kirchhoff,
         "sum_error_lsb": sum_error,
         "mixed_error_lsb": mixed_error,
         "load_error_lsb": abs(load_error),

@@ -41,28 +41,36 @@ def block_readings(currents, conductance=CONDUCTANCE, zero=ZERO):
             for code, vout in blocks.block_runs()}
 
 
+def leak(line):
+    return 1e-18 * (line + 1)
+
+
+def switch_readings(currents):
+    """Each operating point's switch currents: a line's current and its leak when on, its leak alone when off."""
+    return {(code, line): leak(line) + (currents[line] if line in on_lines(code) else 0.0)
+            for code in blocks.operating_points() for line in range(blocks.LINES)}
+
+
 def test_block_runs_cover_every_line_and_the_checks():
     runs = blocks.block_runs()
     assert len(runs) == len(set(runs))
+    assert blocks.operating_points() == [0, 15, 127, 128, 239, 240]
     for line in range(blocks.LINES):
-        on, off = blocks.line_codes(line)
-        assert (on, blocks.VREF) in runs and (off, blocks.VREF) in runs
-        assert set(on_lines(on)) - set(on_lines(off)) == {line}
-    assert blocks.line_codes(4) == (16, 0)
-    assert blocks.line_codes(18) == (240, 224)
+        assert line in on_lines(blocks.on_code(line))
+    assert {blocks.on_code(line) for line in range(4)} == {15}
+    assert {blocks.on_code(line) for line in range(4, 19)} == {240}
+    with pytest.raises(MeasureError, match="no line 19"):
+        blocks.on_code(19)
     for code in (0, 255):
         for vout in (blocks.VOUT_LOW, blocks.VREF, blocks.VOUT_HIGH):
             assert (code, vout) in runs
     for code in (127, 128, 239):
         assert (code, blocks.VREF) in runs
-    # code 0 and full scale come from the sweeps, the rest are operating points
-    assert 0 not in blocks.operating_points() and 255 not in blocks.operating_points()
-    assert len(blocks.operating_points()) == 21
 
 
 def test_known_parameters():
     currents = line_currents()
-    found = blocks.parameters(block_readings(currents))
+    found = blocks.parameters(block_readings(currents), switch_readings(currents))
     assert found["vref"] == blocks.VREF
     assert found["zero_current"] == pytest.approx(ZERO, rel=1e-9)
     assert found["unit_conductance"] == pytest.approx(CONDUCTANCE, rel=1e-6)
@@ -70,36 +78,61 @@ def test_known_parameters():
         assert found[f"line{line}"] == pytest.approx(currents[line], rel=1e-9)
     assert blocks.at_vref(found, 255) == pytest.approx(reading(currents, 255, blocks.VREF), rel=1e-12)
     assert blocks.block_checks(found, block_readings(currents), UNIT) == pytest.approx((0, 0), abs=1e-9)
+    assert blocks.switch_error(block_readings(currents), switch_readings(currents), UNIT) == pytest.approx(
+        ZERO / UNIT, rel=1e-3)
 
 
 def test_a_segment_is_sixteen_units():
     currents = [blocks.units(line) * UNIT for line in range(blocks.LINES)]
-    found = blocks.parameters(block_readings(currents))
+    found = blocks.parameters(block_readings(currents), switch_readings(currents))
     assert found["line4"] == pytest.approx(16 * found["line0"], rel=1e-9)
     assert found["line18"] == pytest.approx(16 * UNIT, rel=1e-9)
     assert found["line3"] == pytest.approx(8 * UNIT, rel=1e-9)
 
 
 def test_current_falling_with_the_output_gives_a_negative_conductance():
-    found = blocks.parameters(block_readings(line_currents()))
+    switches = switch_readings(line_currents())
+    found = blocks.parameters(block_readings(line_currents()), switches)
     assert found["unit_conductance"] < 0
-    rising = blocks.parameters(block_readings(line_currents(), conductance=-CONDUCTANCE))
+    rising = blocks.parameters(block_readings(line_currents(), conductance=-CONDUCTANCE), switches)
     assert rising["unit_conductance"] == pytest.approx(-CONDUCTANCE, rel=1e-6)
     with pytest.raises(MeasureError, match="must rise"):
-        blocks.parameters(block_readings(line_currents()), low=blocks.VOUT_HIGH, high=blocks.VOUT_LOW)
+        blocks.parameters(block_readings(line_currents()), switches, low=blocks.VOUT_HIGH, high=blocks.VOUT_LOW)
 
 
-def test_missing_block_reading_fails():
-    readings = block_readings(line_currents())
-    del readings[(160, 400)]
-    with pytest.raises(MeasureError, match="code 160 at 0.4 V"):
-        blocks.parameters(readings)
+def test_missing_block_or_switch_reading_fails():
+    readings, switches = block_readings(line_currents()), switch_readings(line_currents())
+    del readings[(255, 200)]
+    with pytest.raises(MeasureError, match="code 255 at 0.2 V"):
+        blocks.parameters(readings, switches)
+    readings, switches = block_readings(line_currents()), switch_readings(line_currents())
+    del switches[(240, 9)]
+    with pytest.raises(MeasureError, match="line 9 at code 240"):
+        blocks.parameters(readings, switches)
+
+
+@pytest.mark.parametrize("code, error", [(240, 0.06), (0, -0.06), (128, 0.06)])
+def test_switches_that_miss_their_output_fail(code, error):
+    readings, switches = block_readings(line_currents()), switch_readings(line_currents())
+    switches[(code, 7)] += error * UNIT
+    with pytest.raises(MeasureError, match=f"switch currents of code {code} miss its output current by "
+                                           f"{ZERO / UNIT - error:.4g} LSB"):
+        blocks.switch_error(readings, switches, UNIT)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, -0.03), (-0.03, 0.02)])
+def test_the_worst_switch_sum_is_taken_either_way(first, second):
+    readings, switches = block_readings(line_currents(), zero=0.0), switch_readings(line_currents())
+    switches = {key: value - leak(key[1]) for key, value in switches.items()}
+    switches[(15, 2)] += first * UNIT
+    switches[(239, 5)] += second * UNIT
+    assert blocks.switch_error(readings, switches, UNIT) == pytest.approx(0.03, rel=1e-6)
 
 
 @pytest.mark.parametrize("code, error", [(255, 0.06), (255, -0.06)])
 def test_a_sum_off_its_lines_fails(code, error):
     readings = block_readings(line_currents())
-    found = blocks.parameters(readings)
+    found = blocks.parameters(readings, switch_readings(line_currents()))
     readings[(code, 400)] -= error * UNIT
     with pytest.raises(MeasureError, match=f"code 255 differs from the sum of its lines by {error:.4g} LSB"):
         blocks.block_checks(found, readings, UNIT)
@@ -110,7 +143,7 @@ def test_a_sum_off_its_lines_fails(code, error):
 @pytest.mark.parametrize("code", [127, 128, 239])
 def test_a_mixed_code_off_the_model_fails(code):
     readings = block_readings(line_currents())
-    found = blocks.parameters(readings)
+    found = blocks.parameters(readings, switch_readings(line_currents()))
     readings[(code, 400)] += 0.06 * UNIT
     with pytest.raises(MeasureError, match=f"code {code} misses the model by -0.06 LSB"):
         blocks.block_checks(found, readings, UNIT)
@@ -119,7 +152,7 @@ def test_a_mixed_code_off_the_model_fails(code):
 @pytest.mark.parametrize("first, second", [(0.02, -0.03), (-0.03, 0.02)])
 def test_the_worst_mixed_code_is_taken_either_way(first, second):
     readings = block_readings(line_currents())
-    found = blocks.parameters(readings)
+    found = blocks.parameters(readings, switch_readings(line_currents()))
     readings[(127, 400)] += first * UNIT
     readings[(239, 400)] += second * UNIT
     assert blocks.block_checks(found, readings, UNIT)[1] == pytest.approx(0.03, rel=1e-6)
@@ -127,7 +160,7 @@ def test_the_worst_mixed_code_is_taken_either_way(first, second):
 
 def test_checks_read_lsb_of_the_range():
     readings = block_readings(line_currents(UNIT / 10), zero=ZERO / 10)
-    found = blocks.parameters(readings)
+    found = blocks.parameters(readings, switch_readings(line_currents(UNIT / 10)))
     readings[(128, 400)] += 0.004 * UNIT
     # 0.004 of the action-potential LSB is 0.04 of the LFP one, within the limit; twice that is not
     assert blocks.block_checks(found, readings, UNIT / 10)[1] == pytest.approx(0.04, rel=1e-6)
@@ -140,8 +173,15 @@ def test_printed_readings():
     text = "".join(f"{blocks.block_name(code, vout)} = {value!r}\n"
                    for (code, vout), value in zip(blocks.block_runs(), range(1, 100)))
     found = blocks.read_blocks("Note: a line ngspice prints\n" + text)
-    assert found[(1, 400)] == 1
+    assert found[(0, 400)] == 1
     assert found[(255, 600)] == len(blocks.block_runs())
+    text = "".join(f"{blocks.switch_name(240, line)} = {line + 0.5!r}\n" for line in range(19))
+    switches = blocks.read_switches(text + "block_1_400mv = 3\n")
+    assert switches[(240, 0)] == 0.5 and switches[(240, 18)] == 18.5 and len(switches) == 19
+    with pytest.raises(MeasureError, match="twice"):
+        blocks.read_switches(text + "switch_240_4 = 1e-6\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        blocks.read_switches("switch_15_2 = 2.1e-07x\n")
 
 
 @pytest.mark.parametrize("case, message", [("printed_twice.txt", "twice"), ("not_a_number.txt", "not a number"),
@@ -241,6 +281,9 @@ def test_commands_set_the_lines_as_the_decoder_would():
         printed = lines.index(f"print {blocks.block_name(code, blocks.VREF)}")
         assert lines[printed - 2] == "op"
         assert lines[printed - 3 - 18:printed - 2] == blocks.line_commands(code, 1.2)
+        # each line's output switch read in every operating point
+        assert lines[printed + 7] == f"let switch_{code}_6 = @n.xcore.xsw6.xmso.nsg13_lv_pmos[ids]"
+        assert lines[printed + 20] == "print " + " ".join(f"switch_{code}_{line}" for line in range(19))
     sweeps = [line for line in lines if line.startswith("dc vforce")]
     assert sweeps == ["dc vforce 0.2 0.6 0.2", "dc vforce 0.0 0.9 0.02"]
     # full scale on the load comes last, with the forcing source let go
@@ -252,7 +295,7 @@ def test_range_pin_driven_and_read_only_in_the_lfp_range():
     assert lines.index("alter vlfppin dc=1.2") < lines.index("op")
     reads = [line for line in lines if line.startswith("print pin_")]
     assert reads == [f"print pin_{name}" for name in blocks.pin_runs()]
-    assert lines.index("print block_1_400mv") < lines.index("print pin_block_1_400mv")
+    assert lines.index("print block_15_400mv") < lines.index("print pin_block_15_400mv")
     assert "v(xcore.xarray.n1_lfp)" in blocks.saved(LFP) and "v(lfppin)" in blocks.saved(LFP)
     assert "v(xcore.xarray.n1_mirror)" in blocks.saved(AP) and "v(lfppin)" not in blocks.saved(AP)
 
@@ -264,7 +307,7 @@ def pin_text(level, names, skip=None):
 def test_range_pin_readings():
     names = blocks.pin_runs()
     blocks.check_pin("Note: a line ngspice prints\n" + pin_text(lambda name: 1.2, names), 1.2, names)
-    for low in ("block_16_400mv", "loaded"):
+    for low in ("block_240_400mv", "loaded"):
         with pytest.raises(MeasureError, match=f"0.6 V in the {low} run, not high"):
             blocks.check_pin(pin_text(lambda name: 0.6 if name == low else 1.2, names), 1.2, names)
     with pytest.raises(MeasureError, match="no range pin reading of the load_sweep run"):
@@ -352,7 +395,7 @@ def icarus(tmp_path):
 
 def test_model_in_icarus(icarus):
     currents = line_currents()
-    found = blocks.parameters(block_readings(currents))
+    found = blocks.parameters(block_readings(currents), switch_readings(currents))
     (icarus / blocks.PARAMETER_FILE).write_text(blocks.parameter_text(found))
     voltages = {code: 0.2 + 0.4 * code / 255 for code in range(256)}
     (icarus / blocks.VOLTAGE_FILE).write_text(blocks.voltage_text(voltages))
@@ -367,7 +410,7 @@ def test_solved_voltages_sit_on_the_load(icarus):
     # a conductance a hundred times the DAC's, so that the load's voltage moves each code's current visibly
     conductance = -5e-10
     currents = line_currents()
-    found = blocks.parameters(block_readings(currents, conductance))
+    found = blocks.parameters(block_readings(currents, conductance), switch_readings(currents))
     (icarus / blocks.PARAMETER_FILE).write_text(blocks.parameter_text(found))
     curve = blocks.LoadCurve(load_rows(step=0.001))
     model, voltages = blocks.solve(icarus, curve)
@@ -380,7 +423,7 @@ def test_solved_voltages_sit_on_the_load(icarus):
 
 
 def test_voltages_that_do_not_settle_fail(icarus):
-    found = blocks.parameters(block_readings(line_currents(), -5e-9))
+    found = blocks.parameters(block_readings(line_currents(), -5e-9), switch_readings(line_currents()))
     (icarus / blocks.PARAMETER_FILE).write_text(blocks.parameter_text(found))
     with pytest.raises(MeasureError, match="did not settle in 2 passes"):
         blocks.solve(icarus, blocks.LoadCurve(load_rows()), passes=2)
@@ -391,6 +434,7 @@ def write_run(folder, currents, conductance=CONDUCTANCE, zero=ZERO, loaded_shift
     readings = block_readings(currents, conductance, zero)
     printed = "".join(f"{blocks.block_name(code, blocks.VREF)} = {readings[(code, 400)]!r}\n"
                       for code in blocks.operating_points())
+    printed += "".join(f"{blocks.switch_name(*key)} = {value!r}\n" for key, value in switch_readings(currents).items())
     (folder / blocks.FULL_SCALE_SWEEP).write_text(sweep_text(
         [[vout, readings[(255, blocks.millivolts(vout))]] for vout in (0.2, 0.4, 0.6)]))
     rows = load_rows(step=0.002)
