@@ -7,7 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS_DIR = ROOT / "cells"
-BUILD = ROOT / "build" / "cells"
 
 CELLS = {
     "idac_unit": ("vdd vbp vcas out", [
@@ -117,13 +116,13 @@ def statements(text):
     return lines
 
 
+# netlisted into a folder of the test's own, so that the tests can run beside a sign-off that reads build/cells
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
-    for cell in CELLS:
-        (BUILD / f"{cell}.spice").unlink(missing_ok=True)
-    result = make(home=tmp_path_factory.mktemp("home"))
+    build = tmp_path_factory.mktemp("cells")
+    result = make(f"CELLS_BUILD={build}", home=tmp_path_factory.mktemp("home"))
     assert result.returncode == 0, result.stdout + result.stderr
-    return {cell: (BUILD / f"{cell}.spice").read_text() for cell in CELLS}
+    return {cell: (build / f"{cell}.spice").read_text() for cell in CELLS}
 
 
 @pytest.mark.parametrize("cell", CELLS)
