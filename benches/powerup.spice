@@ -7,9 +7,10 @@
 * action-potential range
 vlfppin lfppin 0 0
 
-* supply ramp, reference from 1.2 ms
+* supply ramp, reference from 1.2 ms. the reference starts from a 1 pA floor, as in the reference-step
+* benches, because at exactly zero its diode node rin carries no current and gear integration can stop on it
 vdd vdd 0 pwl(0 0 1m {vdd})
-iref vdd rin pwl(0 0 1.2m 0 1.201m 1u)
+iref vdd rin pwl(0 1p 1.2m 1p 1.201m 1u)
 
 * code 255, the pins ramp with the supply like any logic of the same domain
 vpin0 pin0 0 pwl(0 0 1m {vdd})

@@ -6,9 +6,10 @@
 .include "$ROOT/benches/fixture_top.spice"
 .include "$ROOT/benches/load.spice"
 
-* supply ramp, reference 10 us after it
+* supply ramp, reference 10 us after it. the reference starts from a 1 pA floor, as in the reference-step
+* benches, because at exactly zero its diode node rin carries no current and gear integration can stop on it
 vdd vdd 0 pwl(0 0 5u {vdd})
-iref vdd rin pwl(0 0 15u 0 16u 1u)
+iref vdd rin pwl(0 1p 15u 1p 16u 1u)
 
 * writes at 30, 60 and 310 us with the port table's setup time and a 10 ns clk pulse, rst_n released
 * the recovery time ahead of the first write. the code pins hold 255 from the first write on
