@@ -40,14 +40,19 @@ def main(argv=None):
     parser.add_argument("--schedule", metavar="TABLE",
                         help="code windows (code, start s, end s), which make the file a record of time and current")
     parser.add_argument("--reset-from", metavar="SECONDS", type=float,
-                        help="the output must hold code 0 from this time up to the end of the first window, "
-                             "which is a reset window of code 0 and ends at the first write")
+                        help="the output must hold code 0 from this time up to the first write, "
+                             "and the first window must hold code 0")
+    parser.add_argument("--reset-to", metavar="SECONDS", type=float,
+                        help="the first write, which ends the reset check; by default the end of the first window, "
+                             "and never later")
     parser.add_range()
     args = parser.parse_args(argv)
     lsb = table.lsb_of(args)
     record = table.read(args.file, 2)
     if args.reset_from is not None and not args.schedule:
         raise MeasureError("--reset-from needs --schedule")
+    if args.reset_to is not None and args.reset_from is None:
+        raise MeasureError("--reset-to needs --reset-from")
     if not args.schedule:
         return function(table.codes(record, args.file), lsb)
 
@@ -55,9 +60,13 @@ def main(argv=None):
     readings = sequence.readings(record, windows)
     figures = function(table.codes(readings, args.file), lsb)
     if args.reset_from is not None:
-        (code, low), first_write = readings[0], windows[0][2]
+        (code, low), first_end = readings[0], windows[0][2]
         if code != 0:
             raise MeasureError(f"the first window holds code {code}, not the reset's code 0")
+        first_write = first_end if args.reset_to is None else args.reset_to
+        if first_write > first_end:
+            raise MeasureError(f"the reset check ends at {first_write:.6g} s, after the first window "
+                               f"ends at {first_end:.6g} s")
         figures["reset_error_lsb"] = reset_error(record, args.reset_from, first_write, low, lsb)
         figures["worst_error_lsb"] = max(figures["worst_error_lsb"], figures["reset_error_lsb"])
     return figures

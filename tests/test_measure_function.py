@@ -115,3 +115,54 @@ def test_reset_check_needs_a_schedule(tmp_path):
     record, _ = written_record(tmp_path, 0.0)
     with pytest.raises(MeasureError):
         main([str(record), "--reset-from", "20e-6"])
+
+
+def range_change_record(tmp_path, spike=0.0):
+    """Reset in the action-potential range from 10 to 30 us, its full scale from 30 to 40 us, then the lfp range's
+    codes 0, 1, 128 and 255 in windows of 10 us from 40 us, in LSB of 10 nA. A spike of the given size in that LSB
+    sits at 20 us."""
+    lfp_lsb = LSB / 10
+    windows = [(0, 40e-6, 50e-6), (1, 50e-6, 60e-6), (128, 60e-6, 70e-6), (255, 70e-6, 80e-6)]
+    rows = []
+    for index in range(701):
+        time = 10e-6 + index * 0.1e-6
+        if time < 30e-6:
+            current = spike * lfp_lsb if abs(time - 20e-6) < 1e-12 else 0.0
+        elif time < 40e-6:
+            current = 255 * LSB
+        else:
+            current = next(code for code, start, end in windows if start <= time <= end) * lfp_lsb
+        rows.append(f"{time:.9g} {current:.9g}")
+    record = tmp_path / "function.txt"
+    record.write_text("\n".join(rows) + "\n")
+    schedule = tmp_path / "schedule.txt"
+    schedule.write_text("code start_s end_s\n" + "".join(f"{code} {start} {end}\n" for code, start, end in windows))
+    return [str(record), "--schedule", str(schedule), "--range", "lfp", "--reset-from", "15e-6"]
+
+
+def test_reset_check_ends_at_the_given_write(tmp_path):
+    figures = main(range_change_record(tmp_path) + ["--reset-to", "30e-6"])
+    assert figures["reset_error_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["worst_error_lsb"] == pytest.approx(0, abs=1e-9)
+
+    # by default the check runs on to the end of the first window, through the full scale
+    assert main(range_change_record(tmp_path))["reset_error_lsb"] == pytest.approx(2550)
+
+
+@pytest.mark.parametrize("spike", [0.8, -0.8])
+def test_reset_spike_is_in_the_lsb_of_the_range(tmp_path, spike):
+    figures = main(range_change_record(tmp_path, spike) + ["--reset-to", "30e-6"])
+    assert figures["reset_error_lsb"] == pytest.approx(0.8)
+    assert figures["worst_error_lsb"] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("reset_to", ["50.1e-6", "15e-6", "12e-6"])
+def test_reset_check_past_the_first_window_or_empty_fails(tmp_path, reset_to):
+    with pytest.raises(MeasureError):
+        main(range_change_record(tmp_path) + ["--reset-to", reset_to])
+
+
+def test_reset_to_needs_reset_from(tmp_path):
+    arguments = range_change_record(tmp_path)[:-2]
+    with pytest.raises(MeasureError):
+        main(arguments + ["--reset-to", "30e-6"])
