@@ -2,13 +2,14 @@ CROSSINGS_CONFIG := crossings/idac_crossings.toml
 CROSSINGS_OUT := build/crossings
 CROSSINGS_CORNERS := slow_high_supply fast_low_supply slow_bcs fast_wcs
 CROSSINGS_BENCHES := power settling compliance powerup lfp_power lfp_settling lfp_compliance reference_step \
-  lfp_reference_step
+  lfp_reference_step start_dump function lfp_function
 CROSSINGS_JOBS ?= 2
 
-# the summary lists the runs by corner, the long power-up runs are started first
+# the summary lists the runs by corner, the long power-up and function runs are started first
 CROSSINGS_RUNS := powerup.typical powerup.slow powerup.fast \
   $(foreach corner,$(CROSSINGS_CORNERS),$(CROSSINGS_BENCHES:%=%.$(corner)))
-CROSSINGS_ORDER := $(filter powerup.%,$(CROSSINGS_RUNS)) $(filter-out powerup.%,$(CROSSINGS_RUNS))
+CROSSINGS_LONG := $(filter powerup.% function.% lfp_function.%,$(CROSSINGS_RUNS))
+CROSSINGS_ORDER := $(CROSSINGS_LONG) $(filter-out $(CROSSINGS_LONG),$(CROSSINGS_RUNS))
 
 .PHONY: crossings crossings-runs
 
