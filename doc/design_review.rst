@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it at the worst corner. Each finding is listed with its failing case, its severity, the fix taken and the run or test that covers it. Two later reviews, one of the first circuit and one of the plan for the drawn array and the logic, added the rows of the sections below.
+The plan was reviewed before design by working concrete cases through it at the worst corner. Each finding is listed with its failing case, its severity, the fix taken and the run or test that covers it. Later reviews of each circuit as built and of each plan before its work added the rows of the sections below.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ Drawn array, register, model and flow
      - Covered by
    * - A reference that starts late on a supply already up peaks the supply current at 80.1 uA against 27.9 uA at slow, while vcas sits near vdd and holds the diode's cascodes off.
      - serious
-     - A start path in ``idac_bias``: a cascoded replica of one unit is set against two thirds of a bare copy, and pulls vcas down through a current-limited device only while the cascodes are held off. Otherwise its pull-down has VGS of −0.26 V or less, so the bias keeps no loop in operation (the LFP bias note). A start pull-up holds vswh up meanwhile, so the off output switches stay off. The supply current now peaks at 1.154, 1.115 and 1.003 times its final value at slow, typical and fast (the sign-off run of a clean clone, nominal, extracted array, the rest schematic).
+     - A start path in ``idac_bias``: a cascoded replica of one unit is set against two thirds of a bare copy, and pulls vcas down through a current-limited device only while the cascodes are held off. Otherwise its pull-down has VGS of −0.26 V or less, so the bias keeps no loop in operation (the LFP bias note). A trickle into vswh holds it near its operating level meanwhile, so the off output switches stay off (the start spike note). The supply current now peaks at 1.154, 1.115 and 1.003 times its final value at slow, typical and fast (the sign-off run of a clean clone, nominal, extracted array, the rest schematic).
      - Rows reference_step (1.25 × the final supply current) and lfp_reference_step (1.5 ×) at every corner, and both benches at the crossings.
    * - The DAC's own output noise is not stated, and the diode's flicker noise dominates it through the current gain of 25.5.
      - moderate
@@ -205,13 +205,81 @@ Local-field-potential range
      - Rows range_change_peak and range_change at every corner.
    * - The start path turns the cells on while vswh is still low, so the dumped output leaks 0.3 LSB in the reset window at typical (locked row function_typical).
      - serious
-     - A start pull-up of vswh gated by the start path's sense node (the LFP bias note). Reset error 0.050, 0.365 and 0.035 LSB at typical, slow and fast in the sign-off run.
-     - Rows function_typical and function.
+     - A start pull-up of vswh gated by the start path's sense node (the LFP bias note), since replaced by a trickle into vswh, because the pull-up's own edge reached the output (the start spike note and the next section).
+     - Rows function_typical, function and start_dump.
    * - CI took 3,203 s on a clean clone against the 30 minutes it aims at.
      - moderate
-     - Open. The staircases drive the on lines from bench sources and skip unmoved devices (the linearity staircase note); the rest is listed in the pending list.
-     - The pending row ci_time.
+     - The linearity rows come from the model over each sample's own block runs (the linearity model note, and the row of the next section on the staircases).
+     - The CI time in the README.
    * - The idle LFP line floats to vdd, so its replica switch must be gated at vdd, and its leakage reaches vbp as a gain error.
      - moderate
      - The replica is gated at vdd in the action-potential range. The legs' middle node is held at vss by two short NMOS in series, which leak 0.086 nA at fast in the LFP range, against 3.55 nA for the first 0.15/1 um device (the mirror leak note).
      - ``line_leak`` bench (``signoff sim``, nominal, extracted array, the rest schematic): action-potential full scale with the LFP line differs from that without it by −13, −2 and −30 ppm at slow, typical and fast (25.408 against 25.409 uA at fast), with the idle line at vdd.
+
+Local-field-potential range as built
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The extracted cell lines carry 2.9 pF to the Metal3 vdd shield under their Metal4 tracks, so iout moves 18.2 nA/V at 1 kHz and 179 nA/V at 10 kHz of supply at typical, code 255, against 5.4 and 35.8 nA/V on the schematic array.
+     - serious
+     - Open. The cell lines are to see no vdd plane while the bias tracks keep theirs, with rows supply_own (1 kHz) and supply_own_10khz in both ranges at every corner and a planted fault that ties the cell lines' shield back to vdd. They come with the redrawn supply path.
+     - Not yet covered; the pending row supply_sensitivity.
+   * - The second rule check of the project's own, the spacing beside wide lines, is not built; an earlier review took the kit's deck alone for it.
+     - moderate
+     - Open. A KLayout script of the project's own measures the spacing on Metal1, Metal2 to 5 and TopMetal2 on every drawn GDS, with tests on planted layouts on both sides of each limit, run by ``make rules``.
+     - Not yet covered; the pending row wide_metal_spacing.
+   * - Benches that start the reference from exactly zero stop under mismatch: range_change at slow, sample 2, stopped with a time step too small at the bench reference's node rin.
+     - moderate
+     - function, lfp_function, powerup and range_change start the reference from the 1 pA floor of the reference-step benches (the reference-step floor note).
+     - Those benches in every sign-off run; range_change at slow under ten mismatch samples, recorded in the note on start records.
+   * - The 66 linearity staircases set CI's time, which doubled on a slower machine (2,828 s against 1,496 s).
+     - serious
+     - Every linearity row is the real-number model over the sample's own block runs at that corner, on the extracted array (the linearity model note). The model is held to the transistor staircase code by code at every corner in both ranges, and the full staircases run by ``make linearity``.
+     - Rows model_code_agreement and lfp_model_code_agreement; the linearity record; the CI time in the README.
+   * - The crossings ran before the start pull-up of vswh and left out the function benches, although the reset window at slow was the row closest to its limit.
+     - moderate
+     - ``make crossings`` runs again on the bias with its new start, with both function benches and the start bench.
+     - The crossings record.
+   * - The function bench read its reset window from 20 us, while the start pull-up's spike of 208 to 232 nA peaked at 19.90 us at slow, so the row read its tail (0.365 LSB); under mismatch at slow samples 3 and 4 read 2.15 and 2.18 LSB.
+     - serious
+     - Both function benches read the reset window from the reference's start (15 us), and the spike is removed by design (the start spike note).
+     - Rows start_dump at every corner and start_dump_mismatch at slow under ten samples; the function bench at slow under ten mismatch samples, recorded in the note on start records.
+
+Plan for the range's repairs
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The supply budget counted only the output side. Capacitance from vbp, cellm or celll to a node that does not follow vdd takes its current from the diode, which the mirror copies 25.5 times (about 29 fF extracted from the cell lines to vbp).
+     - serious
+     - The budget counts the diode side at its gain, about 12 fF of it at most, and cellm and celll stay between vdd.
+     - Not yet covered; the redrawn supply path, the pending row supply_sensitivity.
+   * - One Metal3 layer cannot shield both ways: as vss it puts vbp on about 0.3 pF to vss, as vdd strips it leaves the cell lines about 1.2 pF on vdd.
+     - serious
+     - vdd over the bias tracks, a vss plane above it, and the cell lines one layer higher.
+     - Not yet covered; as above.
+   * - With the devices' own 4.2 nA/V in quadrature, the 10 kHz row admits 1.03 pF and leaves the corners no room.
+     - moderate
+     - A design budget of 0.8 pF at typical, the rows at every corner.
+     - Not yet covered; as above.
+   * - Agreement on worst INL alone does not bound a code step, and nothing checked the block runs at slow or fast; an operating point once returned 13 nA for code 1 with no error.
+     - serious
+     - Code-by-code agreement within 0.1 LSB at every corner in both ranges. A block run fails on an operating point that fell back to a transient one, on switch currents that miss their output, on a sum or a mixed code (127, 128, 239) more than 0.05 LSB off the model, and on full scale on the load off the model.
+     - Rows model_code_agreement and lfp_model_code_agreement; ``tests/test_blocks.py`` plants each failing case.
+   * - The wide-metal tests must plant the array's own near-miss, Metal3 shields 0.25 um from 0.3 um drain stubs over runs of up to 9.9 um.
+     - moderate
+     - Open, with the rule check above.
+     - Not yet covered; the pending row wide_metal_spacing.
