@@ -77,7 +77,7 @@ FULL_SCALE_SWEEP = "full_scale_sweep.txt"
 LOAD_SWEEP_FILE = "load_sweep.txt"
 
 # each code's output voltage is solved with the model through the load, which moves the current by parts per
-# million, so two passes settle it; a third must change nothing
+# million, so three passes settle it in every run so far
 PASSES = 4
 SETTLED = 1e-6
 
@@ -397,7 +397,7 @@ def block_commands(vdd, dac_range):
     # full scale on the load, the forcing source let go
     lines += [f"alter rforce {RELEASED}", *line_commands(FULL_CODE, vdd), "op",
               f"let loaded_current = {CURRENT}", f"let loaded_vout = v({OUTPUT})",
-              f"let loaded_pin_current = i(vref)",
+              "let loaded_pin_current = i(vref)",
               f"let loaded_vsd1_diode = v(vdd) - v(xcore.xarray.{diode})",
               f"let loaded_vsd2_diode = v(xcore.xarray.{diode}) - v(xcore.{cascode})",
               "let loaded_vsd1_array = v(vdd) - v(xcore.xarray.n1_array)",
