@@ -13,7 +13,9 @@ wurzel-idac is an 8-bit current-steering bias DAC for IHP SG13G2 on sg13_lv devi
                                                      and idac_bias
 ```
 
-In the LFP range the mirror joins the array's 90-unit line `celll` to the diode through a second replica switch, so the diode holds 100 units and each unit carries 10 nA, and the bias switches more bare copies into its stack. The decoder and the 20-bit code register are synthesised together onto the kit's standard cells and simulated as their transistors in the transient benches (function, settling, power, reference step, range change). The DC benches (compliance, ageing) hold one static code and drive the decoder alone, since the operating point of a flip-flop is undefined. The linearity staircases and the model benches drive the 19 on lines and the range line from bench sources as the decoder does for a held code.
+In the LFP range the mirror joins the array's 90-unit line `celll` to the diode through a second replica switch, so the diode holds 100 units and each unit carries 10 nA, and the bias switches more bare copies into its stack. The decoder and the 20-bit code register are synthesised together onto the kit's standard cells and simulated as their transistors in the transient benches (function, settling, power, reference step, range change, start in reset). The DC benches (compliance, ageing) hold one static code and drive the decoder alone, since the operating point of a flip-flop is undefined. The linearity and model benches drive the 19 on lines and the range line from bench sources as the decoder does for a held code.
+
+The linearity rows are judged on the real-number model evaluated on each sample's own block runs at that corner, on the extracted array: operating points that give every line's current and the output conductance, and the sample's own load curve, which sets each code's output voltage (`doc/linearity_model.rst`). The model bench holds the model to a full transistor staircase of the same sample code by code, and `make linearity` runs every staircase of both ranges outside CI.
 
 ## Ports
 
@@ -113,12 +115,13 @@ Two commands do all the set-up on a fresh clone, given the tools of this machine
 | `make signoff` | the whole sign-off, `signoff run signoff/idac.toml` |
 | `make rules` | the project's own LU.b check on the drawn layout, `layout/lub_check.py` |
 | `make plot` | the array picture `doc/idac_array.png` from its GDS |
-| `make crossings` | the shortest benches of both ranges, the reference steps and a 1 ms power-up at the crossings, outside CI, about 15 minutes with `CROSSINGS_JOBS=8` |
+| `make crossings` | the shortest benches of both ranges, the reference steps, the start in reset, both function benches and a 1 ms power-up at the crossings, outside CI |
+| `make linearity` | every transistor staircase of both ranges, nominal and ten mismatch samples at each corner, outside CI, with `LINEARITY_JOBS` side by side (default 8) |
 | `make flow` | the kit's stock OpenROAD flow on the decoder and register, as the sign-off's flow bench runs it, about a minute |
 | `make population` | ten transistor samples of the model bench at typical, then 10,000 drawn samples through the model, outside CI, about 12 minutes |
-| `make datasheet-plots` | the datasheet's plots from the last sign-off run in `build/signoff/idac` (installs matplotlib from PyPI when missing) |
+| `make datasheet-plots` | the datasheet's plots from the last sign-off run in `build/signoff/idac` and the last `make linearity` (installs matplotlib from PyPI when missing) |
 
-`.ci/run` installs what CI needs, builds everything, prints the pending list, then runs `make test`, `make rules` and `signoff run` on every configuration in `signoff/` side by side, and prints their logs in turn.
+`.ci/run` installs what CI needs, builds everything, prints the pending list, then runs `signoff run` on every configuration in `signoff/`, `make test` and `make rules` side by side, and prints their logs in turn.
 
 The project needs `signoff`, the sign-off command of this machine. Only a run whose last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every open item stands in `signoff/pending` with its reason. `signoff/idac_array.toml` signs off the drawn array alone and ends in SIGNOFF PASS. `signoff/idac.toml` ends in SIGNOFF OPEN, open only through the listed miss of the cascode-gate fault.
 
@@ -136,9 +139,10 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 | `rtl/` | decoder, code register and their top `idac_logic`, synthesised by `synth/decoder.tcl` and `synth/logic.tcl` onto sg13g2_stdcell and written as SPICE by `synth/write_spice.py` |
 | `model/` | the real-number SystemVerilog model `idac_model.sv`, and the mismatch population run through it (`make population`) |
 | `flow/` | the OpenROAD flow script of the logic, its constraints and report reader |
-| `benches/` | ngspice decks, the bench fixtures (`fixture.spice` with the decoder, `fixture_top.spice` with the register, `fixture_lines.spice` with on-line sources), the ageing and model command benches, the decoder testbench, and the code-sequence generator `benches/gen_codes.py` with its outputs |
+| `benches/` | ngspice decks, the bench fixtures (`fixture.spice` with the decoder, `fixture_top.spice` with the register, `fixture_lines.spice` with on-line sources), the ageing, linearity and model command benches with their block runs (`blocks.py`), the decoder testbench, and the code-sequence generator `benches/gen_codes.py` with its outputs |
 | `measure/` | DNL, INL, compliance, settling, function and ageing-shift measures, with tests in `tests/` |
 | `crossings/` | the crossing corners, their make target and summary |
+| `linearity/` | the configuration and make target of the full transistor staircases |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `doc/` | datasheet with its plots and `doc/plots.py`, design review table, layout notes, crossings and population records, and notes on design failures |
 
