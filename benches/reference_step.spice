@@ -19,10 +19,11 @@ vpin6 pin6 0 {vdd}
 vpin7 pin7 0 {vdd}
 
 * ngspice finds no operating point with the reference near zero, so it is taken with the reference on. the reference
-* falls to 1 pA by 2 us, the circuit empties until 100 us, and the reference ramps to 1 uA by 101 us. at exactly
+* falls to 10 pA by 2 us, the circuit empties until 100 us, and the reference ramps to 1 uA by 101 us. at exactly
 * zero the reference's diode node rin carries no current at all and gear integration stopped on it at fast
-* (timestep too small); 1 pA is a millionth of iref, below the leakage of the empty core
-iref vdd rin pwl(0 1u 1u 1u 2u 1p 100u 1p 101u 1u)
+* (timestep too small), and at 1 pA it still stopped at ff, 1.08 V and 70 C; 10 pA is 1e-5 of iref, far below the
+* leakage of the empty core
+iref vdd rin pwl(0 1u 1u 1u 2u 10p 100u 10p 101u 1u)
 
 * the edges of this unconnected pulse are breakpoints, so the step is held near 100 ns for 30 us from the ramp on
 vmark mark 0 pulse(0 1 100u 1n 1n 99n 200n 150)

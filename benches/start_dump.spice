@@ -20,10 +20,10 @@ vpin6 pin6 0 0
 vpin7 pin7 0 0
 
 * ngspice finds no operating point with the reference near zero, so it is taken with the reference on, as in the
-* reference-step benches. the reference falls to 1 pA by 2 us and ramps to 1 uA from 1 ms. the core empties for
-* 1 ms and not 100 us, because its copies still carry enough current after 100 us to hold vswh and the cell
-* nodes well above their empty levels
-iref vdd rin pwl(0 1u 1u 1u 2u 1p 1m 1p 1.001m 1u)
+* reference-step benches. the reference falls to their 10 pA floor by 2 us and ramps to 1 uA from 1 ms. the core
+* empties for 1 ms and not 100 us, because its copies still carry enough current after 100 us to hold vswh and the
+* cell nodes well above their empty levels
+iref vdd rin pwl(0 1u 1u 1u 2u 10p 1m 10p 1.001m 1u)
 
 * the corners of this unconnected trapezoid are breakpoints 100 ns apart, so the step stays at 100 ns or less
 * for 30 us from the ramp on
