@@ -6,7 +6,7 @@
 *   vsd1 and vsd2 of a diode unit (on n1_mirror or n1_lfp) and of a segment-15 unit (on n1_array, cell18)
 *   vswh minus cell18, the margin of the off dump switch of segment 15, whose source is cell18
 *   the core's supply current less iref and iout: the bias's current, with the leakage of every off device
-*   vdd minus the start path's sense node, which holds the start pull-ups off
+*   vdd minus the start path's sense node, which holds its pull-down of vcas off
 .include "$ROOT/spice/idac_core.spice"
 
 vdd vdd 0 {vdd}

@@ -663,26 +663,25 @@ C {lab_pin.sym} 620 2370 0 1 {name=lc69 lab=sense}
 C {lab_pin.sym} 580 2400 0 0 {name=lc70 lab=nref}
 C {lab_pin.sym} 620 2430 0 1 {name=lc71 lab=vss}
 C {lab_pin.sym} 620 2400 0 1 {name=lc72 lab=vss}
-T {start pull-up of vswh. while sense is low (no reference yet, or the
-cascodes held off) it pulls vswh up to vdd, so the off output switches
-stay off while the start path turns the cells on; without it vswh rose
-from 0.11 V only with its 100 nA branch and the dumped output reached
-60 nA at typical 5 us after a reference start. in operation sense sits
-within 0.08 V of vdd and it is off. a device of 0.3/4 um was too slow
-at slow (bias note)} 1100 1320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=xmsu
-l=0.5u
-w=1u
+T {trickle into vswh, 29 to 38 nA over the corners with its gate on vss and
+no reference at all. while the bias is empty it holds vswh about 0.2 V below
+its operating level instead of near vss, so the off output switches stay
+off when the start path turns the cells on, and vswh then only rises slowly
+with its branch. a pull-up on sense that lifted vswh by 0.76 V as the
+start path acted put that edge into the dumped output (bias note)} 1300 1020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=xmwu
+l=100u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 1220 1170 1220 1140 {}
-C {lab_pin.sym} 1220 1140 0 1 {name=lsu1 lab=vdd}
-N 1220 1230 1220 1260 {}
-C {lab_pin.sym} 1220 1260 0 1 {name=lsu2 lab=vswh}
-N 1180 1200 1140 1200 {}
-C {lab_pin.sym} 1140 1200 0 0 {name=lsu3 lab=sense}
-N 1220 1200 1260 1200 {}
-C {lab_pin.sym} 1260 1200 0 1 {name=lsu4 lab=vdd}
+N 1420 870 1420 840 {}
+C {lab_pin.sym} 1420 840 0 1 {name=lwu1 lab=vdd}
+N 1420 930 1420 960 {}
+C {lab_pin.sym} 1420 960 0 1 {name=lwu2 lab=vswh}
+N 1380 900 1340 900 {}
+C {lab_pin.sym} 1340 900 0 0 {name=lwu3 lab=vss}
+N 1420 900 1460 900 {}
+C {lab_pin.sym} 1460 900 0 1 {name=lwu4 lab=vdd}

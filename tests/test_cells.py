@@ -83,7 +83,7 @@ CELLS = {
         "xmns1 sense nref vss vss sg13_lv_nmos w=0.15u l=24u ng=1 m=1",
         "xmns0 sense nref vss vss sg13_lv_nmos w=0.15u l=24u ng=1 m=1",
         "xmst nstart sense vcas vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1",
-        "xmsu vswh sense vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1",
+        "xmwu vswh vss vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 m=1",
         "xmsm nstart nref vss vss sg13_lv_nmos w=6u l=1u ng=1 m=1",
     ]),
 }
