@@ -11,6 +11,11 @@
 vdd vdd 0 pwl(0 0 5u {vdd})
 iref vdd rin pwl(0 1p 15u 1p 16u 1u)
 
+* the corners of this unconnected trapezoid are breakpoints 100 ns apart, so the step stays at 100 ns or less through
+* the supply ramp and the reference start. without them gear integration stopped on rin 1.24 us into the ramp in one
+* mismatch sample at slow
+vmark mark 0 pulse(0 1 0 100n 100n 100n 400n 50)
+
 * writes at 30, 60 and 310 us with the port table's setup time and a 10 ns clk pulse, rst_n released
 * the recovery time ahead of the first write. the code pins hold 255 from the first write on
 vrstpin rstpin 0 pwl(0 0 29.99u 0 29.991u {vdd})
@@ -31,7 +36,7 @@ vpin7 pin7 0 pwl(0 0 29.995u 0 29.996u {vdd})
 .control
 save i(vdd) i(vmeas)
 
-* steps of 1 us at most, about 1,000 time points
+* steps of 1 us at most after the first 20 us, about 1,900 time points
 tran 100n 560u 0 1u
 
 * final values over the last 10 us of each range
