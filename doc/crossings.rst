@@ -230,4 +230,4 @@ A reference that ramps with the supply was run by hand at the three locked corne
 
 With the reference off and the supply settled, the reference-step benches give an empty-core supply current of 0.072 uA at slow_bcs and 0.376 uA at fast_wcs, all leakage.
 
-The ``function`` testbench applies its first code 15 us after its reference starts, and reads its reset window from 20 us. Its supply ramps in 5 us rather than 1 ms, so the state of vcas at the reference start differs from the power-up testbench's, and this testbench does not measure that case.
+The ``function`` testbench applies its first code 15 us after its reference starts, and at the time of these runs read its reset window from 20 us (since then from the reference start). Its supply ramps in 5 us rather than 1 ms, so the state of vcas at the reference start differs from the power-up testbench's, and this testbench does not measure that case.

@@ -38,7 +38,7 @@ The four most significant bits select 0 to 15 segments of 16 units through a the
      - closes the diode around its 10 units through an always-on replica of the output switch, and around the 90 LFP units through a second replica that conducts only in the LFP range
    * - idac_bias
      - xschem leaf
-     - cascode gate vcas and driver supply vswh from bare copies of the diode's gate, more of them in the LFP range, and a start path that pulls vcas down, and vswh up, only while the cascodes are held off
+     - cascode gate vcas and driver supply vswh from bare copies of the diode's gate, more of them in the LFP range, a start path that pulls vcas down only while the cascodes are held off, and a trickle that holds vswh near its operating level while the bias is empty
    * - idac_switch
      - xschem leaf
      - steering pair and low-swing driver, one per weight
@@ -238,7 +238,7 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
 
 Every row and both stretch rows of the action-potential range are met. The worst DNL under mismatch falls on sample 7 and the worst INL on sample 4 at every corner. With nominal devices the linearity bench gives DNL of 0.0036, 0.0029 and 0.0053 LSB and INL of 0.0040, 0.0027 and 0.0057 LSB at typical, slow and fast. One unit's σ(I)/I at 100 nA, taken from the segment currents of 30 mismatch samples of an earlier run, is 1.1 to 1.2 %.
 
-The worst error of the whole circuit comes from the reset window, which the function bench reads from 20 us, 5 us after its reference starts. At typical and fast the dumped output stays within 0.05 LSB of code 0 there. At slow the start pull-up of vswh acts together with the start path, 5 us after the reference start, and couples a 36.5 nA spike into the output at 20 us (0.365 LSB); the bias note gives the sequence. The written codes themselves lie within 0.001 LSB of the endpoint line.
+The worst error of the whole circuit comes from the reset window, which the function bench of this run read from 20 us, 5 us after its reference starts. At typical and fast the dumped output stays within 0.05 LSB of code 0 there. At slow the start pull-up of vswh acted together with the start path and put a spike into the output 3.9 us after the reference start (232 nA in a hand run of the slow deck), of which the window read only the tail (0.365 LSB). The written codes themselves lie within 0.001 LSB of the endpoint line. The pull-up has since been replaced by a trickle into vswh, the function benches read their reset from the reference's start, and the start_dump rows hold the dumped output after a reference start. The note on the start spike in reset gives the spike and the figures after the change, which are not from this run.
 
 .. list-table:: Further figures
    :header-rows: 1
@@ -449,4 +449,4 @@ Plots
 What was not run
 ----------------
 
-The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run in the transient benches or at the corner crossings. Noise and supply rejection were not simulated in either range. The routed logic with its repair buffers was timed but not simulated in ngspice. The linearity staircases drive the on lines from bench sources, so the decoder and register are simulated only in the transient benches. The ``line_leak`` and ``headroom`` benches have no row and run only by ``signoff sim``, outside the sign-off run. The model population (``make population``) was not rerun after the LFP range was added. The crossings (``make crossings``) were rerun with the register and both ranges before the start pull-up of vswh was added, and were not repeated after it.
+The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run at the corner crossings, and in the transient benches only in the records at slow of the note on start records. Noise and supply rejection were not simulated in either range. The routed logic with its repair buffers was timed but not simulated in ngspice. The linearity staircases drive the on lines from bench sources, so the decoder and register are simulated only in the transient benches. The ``line_leak`` and ``headroom`` benches have no row and run only by ``signoff sim``, outside the sign-off run. The model population (``make population``) was not rerun after the LFP range was added. The crossings (``make crossings``) were rerun with the register and both ranges before the start pull-up of vswh was added, and were not repeated after it or after the trickle that replaced it.

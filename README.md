@@ -77,7 +77,7 @@ The rows of the local-field-potential range, in LSB of that range (10 nA) where 
 
 Every row with its corners is met, and so are the stretch rows of the action-potential range and lfp_settling. The stretch row lfp_inl_stretch is missed at every corner and stands in `signoff/pending`: a unit at 10 nA has a gm/ID near 22 /V against 12.6 /V at 100 nA, so its current mismatch is about 1.75 times larger. The worst DNL under mismatch falls on sample 7 in the action-potential range and on sample 3 in the LFP range, the worst INL on sample 4 in both. With nominal devices the linearity bench gives DNL of 0.0036, 0.0029 and 0.0053 LSB and INL of 0.0040, 0.0027 and 0.0057 LSB at typical, slow and fast, and the LFP bench DNL of 0.010, 0.040 and 0.012 LSB and INL of 0.008, 0.034 and 0.007 LSB of its range. One unit's σ(I)/I at 100 nA is 1.1 to 1.2 % (`doc/unit_sizing.rst`, from an earlier run).
 
-The linearity staircases and the model benches drive the on lines from bench sources (`benches/fixture_lines.spice`), and the mismatch samples are therefore new draws against the runs that still had the decoder in them. The function bench holds rst_n low through power-up, releases it 10 ns ahead of the first write, and loads every code with one clk pulse. Its worst error comes from the reset window, which it reads from 5 us after the reference starts: at slow the start pull-up of vswh couples a 36.5 nA spike into the dumped output at 20 us (`doc/lfp_bias.rst`).
+The linearity staircases and the model benches drive the on lines from bench sources (`benches/fixture_lines.spice`), and the mismatch samples are therefore new draws against the runs that still had the decoder in them. The function bench holds rst_n low through power-up, releases it 10 ns ahead of the first write, and loads every code with one clk pulse. In the run above its worst error came from the reset window, which it then read from 20 us, 5 us after the reference starts. At slow the start pull-up of vswh put a spike into the dumped output 3.9 us after the reference start (232 nA at 19.90 us in a hand run of the slow deck), of which the window read only the tail (0.365 LSB), and under mismatch the spike moved into the window. The pull-up has since been replaced by a trickle that holds vswh near its operating level while the bias is empty, both function benches read their reset from the reference's start, and the rows start_dump and start_dump_mismatch hold the dumped output after a reference start in reset to 0.5 LSB. These rows and the changed circuit were not part of the run above, and their figures stand in the note on the start spike in reset.
 
 Full scale is untrimmed. Over the 30 mismatch samples it spans 23.80 to 26.63 uA, and 2.390 to 2.677 uA in the LFP range, which includes the bench reference's own NMOS mirror. The DAC's own gain, iout at code 255 over the current drawn from the iref pin, is 25.455, 25.478 and 25.408 at typical, slow and fast with nominal devices (ideally 25.5), a gain error of −0.17, −0.09 and −0.36 %, and 2.5498, 2.5498 and 2.5533 in the LFP range (ideally 2.55), −0.010, −0.010 and +0.131 %. Over the mismatch samples the gain error spans −0.68 to +0.22 % and −0.22 to +0.45 %.
 
@@ -100,7 +100,7 @@ CI took 3,203 s, against the 30 minutes that the specification aims at, so the a
 
 A population of 10,000 mismatch samples through the model, with one unit's spread taken from ten transistor samples of the model bench, meets every DNL and INL limit in every sample (`make population`, `doc/model_population.rst`). It was run before the LFP range was added and was not repeated.
 
-The crossings of supply, temperature and passives (`make crossings CROSSINGS_JOBS=8`, outside CI, 921 s) ran the shortest benches of both ranges, the reference steps and the power-up with the register on the extracted array, before the start pull-up of vswh was added. Every row holds at every crossing. Against the typical-corner limit of lfp_power, fast_wcs draws 7.053 uW, from the 1.32 V supply. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 20.2 to 23.3 us after the reference starts, with the output peaking at 29.4 uA at slow (76.6 uA before the bias's start path). A reference that ramps with the supply peaks the supply current at 1.0001 times its final value (`doc/crossings.rst`).
+The crossings of supply, temperature and passives (`make crossings CROSSINGS_JOBS=8`, outside CI, 921 s) ran the shortest benches of both ranges, the reference steps and the power-up with the register on the extracted array, before the start pull-up of vswh, since replaced by a trickle, was added. Every row holds at every crossing. Against the typical-corner limit of lfp_power, fast_wcs draws 7.053 uW, from the 1.32 V supply. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 20.2 to 23.3 us after the reference starts, with the output peaking at 29.4 uA at slow (76.6 uA before the bias's start path). A reference that ramps with the supply peaks the supply current at 1.0001 times its final value (`doc/crossings.rst`).
 
 ## Use
 
