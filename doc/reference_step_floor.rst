@@ -22,3 +22,8 @@ Function, range-change and power-up benches
 The ``function``, ``lfp_function``, ``range_change`` and ``powerup`` benches ramped the supply with the reference at exactly zero and started it later. In the review of the LFP range, ``range_change`` at slow stopped on mismatch sample 2, 1.245 us into the supply ramp, with a time step too small at rin, the same empty node as above. These benches now start the reference from the same 1 pA floor.
 
 The floor alone did not cure the range change. With it, ``signoff sim signoff/idac.toml range_change --corner slow --samples 10 -j 3`` stopped on sample 7 at 1.244 us, again at rin, while the other nine finished. A hand run of the built deck of sample 7 stopped at the same time. The same deck run only to 4 us finished, and so did the full deck with breakpoints every 100 ns for its first 20 us, through the supply ramp and the reference start (settling 17.29 us, peak ratio 1.016). The range-change bench now has those breakpoints. As above, the cause was judged from the node that ngspice named and from these hand runs: gear integration can stall on the reference's nearly empty diode while the supply ramps, depending on the steps it happens to take there. The function benches step by 50 ns at most, and the power-up bench ramps over 1 ms. The records at slow under mismatch after the change are in the note on start records.
+
+Ten picoamperes for the empty core
+----------------------------------
+
+After the trickle into vswh was added (the start spike note), ``make crossings`` stopped ``reference_step`` at 28.6 us and ``start_dump`` at 26.0 us at the crossing of fast transistors with the low supply (ff, 1.08 V, 70 C), both with a time step too small at rin while the core emptied on the 1 pA floor. The same two benches at that crossing finished with a floor of 10 pA and of 100 pA alike (``signoff sim crossings/idac_crossings.toml reference_step start_dump --corner fast_low_supply``, nominal, extracted array, the rest schematic): reference_step 1.0057 and 1.0057, start_dump 0.0088 and 0.0088 LSB, with an empty-core current of 0.376 uA. The benches that empty the core (``reference_step``, ``lfp_reference_step`` and ``start_dump``) now hold the reference at 10 pA, 1e-5 of iref and still far below that leakage. The benches that ramp the supply keep the 1 pA floor above.
