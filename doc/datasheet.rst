@@ -134,7 +134,7 @@ The three corners of every figure are typical (tt, 1.20 V, 37 °C), slow (ss, 1.
 Performance
 -----------
 
-Every figure in the tables below comes from one run, the whole sign-off ``signoff run signoff/idac.toml`` under ``.ci/run`` on a clean clone (3,203 s, the whole of CI on this machine's 8 cores). The unit array is simulated from its drawn layout as extracted by Magic, with wiring capacitance and no resistance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors from the Yosys netlist, except in the linearity staircases and model benches, whose on lines come from bench sources. signoff words every analog verdict as "met on the schematic", because those blocks are not drawn. The logic figures come from Icarus and from the routed layout of the OpenROAD flow. Nominal devices unless the row says mismatch. Every error is untrimmed.
+Every figure in the tables below comes from one run, the whole sign-off ``signoff run signoff/idac.toml`` under ``.ci/run`` on a clean clone (1,517 s, the whole of CI on this machine's 8 cores). The unit array is simulated from its drawn layout as extracted by Magic, with wiring capacitance and no resistance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors from the Yosys netlist, except in the linearity and model benches, whose on lines come from bench sources. The linearity figures are the real-number model evaluated on each sample's own block runs of those transistors at that corner (the linearity model note), and the full transistor staircases of ``make linearity`` are given beside them. signoff words every analog verdict as "met on the schematic", because those blocks are not drawn. The logic figures come from Icarus and from the routed layout of the OpenROAD flow. Nominal devices unless the row says mismatch. Every error is untrimmed.
 
 .. list-table:: Specification rows, action-potential range
    :header-rows: 1
@@ -149,35 +149,35 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
      - 24.735 to 26.265
      - 25.525
      - 25.403
-     - 25.602
-     - linearity, extracted array
+     - 25.601
+     - linearity, model over extracted block runs
    * - worst DNL under mismatch (LSB), 10 samples a corner
      - 0.6
      - 0.187
      - 0.200
      - 0.176
-     - linearity, extracted array
+     - linearity, model over extracted block runs
    * - worst INL under mismatch (LSB), 10 samples a corner
      - 1.0
-     - 0.303
+     - 0.302
      - 0.325
-     - 0.285
-     - linearity, extracted array
+     - 0.284
+     - linearity, model over extracted block runs
    * - worst INL, stretch goal (LSB)
      - 0.5
-     - 0.303
+     - 0.302
      - 0.325
-     - 0.285
-     - linearity, extracted array
+     - 0.284
+     - linearity, model over extracted block runs
    * - full-scale change, output 0.2 to 0.6 V (LSB)
      - 0.5
      - 
-     - 0.0072
+     - 0.0073
      - 
      - compliance, extracted array
    * - full-scale shift after ten years (LSB)
      - 0.5
-     - 0.030
+     - 0.029
      - 
      - 
      - ageing, extracted array
@@ -197,13 +197,13 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
      - 2.0
      - 0.065
      - 0.051
-     - 0.074
+     - 0.076
      - settling, extracted array
    * - whole circuit, worst error against the endpoint line (LSB)
      - 0.25 at typical, 0.5
-     - 0.050
-     - 0.365
-     - 0.035
+     - 0.016
+     - 0.020
+     - 0.034
      - function, extracted array
    * - whole circuit, full scale (uA)
      - 24.735 to 26.265
@@ -213,9 +213,27 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
      - function, extracted array
    * - model against transistors, worst INL (LSB), 5 samples
      - 0.2
-     - 0.00053
+     - 0.00052
      - 
      - 
+     - model, extracted array
+   * - systematic DNL and INL, nominal (LSB)
+     - 0.1
+     - 0.00018, 0.00062
+     - 0.00033, 0.00037
+     - 0.00034, 0.0011
+     - linearity, model over extracted block runs
+   * - highest output current in reset after the reference starts (LSB)
+     - 0.5
+     - 0.0074
+     - 0.0090, 0.0095 over 10 samples
+     - 0.0079
+     - start_dump, extracted array
+   * - model against the transistor staircase, worst code (LSB), samples 1 and 2
+     - 0.1
+     - 0.00066
+     - 0.00077
+     - 0.0014
      - model, extracted array
    * - logic bench failures, unknown outputs after reset
      - 0, 0
@@ -236,9 +254,9 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
      - 
      - flow, routed logic
 
-Every row and both stretch rows of the action-potential range are met. The worst DNL under mismatch falls on sample 7 and the worst INL on sample 4 at every corner. With nominal devices the linearity bench gives DNL of 0.0036, 0.0029 and 0.0053 LSB and INL of 0.0040, 0.0027 and 0.0057 LSB at typical, slow and fast. One unit's σ(I)/I at 100 nA, taken from the segment currents of 30 mismatch samples of an earlier run, is 1.1 to 1.2 %.
+Every row and both stretch rows of the action-potential range are met. The worst DNL under mismatch falls on sample 7 and the worst INL on sample 4 at every corner. The full transistor staircases of ``make linearity`` (the linearity record) give DNL of 0.186, 0.200 and 0.176 LSB and INL of 0.302, 0.326 and 0.285 LSB at typical, slow and fast on the same samples, and with nominal devices up to 0.0059 LSB, where the model over block runs gives 0.00018 to 0.00034 LSB of DNL and 0.00037 to 0.0011 LSB of INL. One unit's σ(I)/I at 100 nA, taken from the segment currents of 30 mismatch samples of an earlier run, is 1.1 to 1.2 %.
 
-The worst error of the whole circuit comes from the reset window, which the function bench of this run read from 20 us, 5 us after its reference starts. At typical and fast the dumped output stays within 0.05 LSB of code 0 there. At slow the start pull-up of vswh acted together with the start path and put a spike into the output 3.9 us after the reference start (232 nA in a hand run of the slow deck), of which the window read only the tail (0.365 LSB). The written codes themselves lie within 0.001 LSB of the endpoint line. The pull-up has since been replaced by a trickle into vswh, the function benches read their reset from the reference's start, and the start_dump rows hold the dumped output after a reference start. The note on the start spike in reset gives the spike and the figures after the change, which are not from this run.
+The worst error of the whole circuit comes from the reset window, which both function benches read from the reference's start at 15 us. The dumped output stays within 0.034 LSB of code 0 there at every corner, and the written codes lie within 0.001 LSB of the endpoint line. A start pull-up of vswh once put its own edge into the dumped output at slow (232 nA for 23 ns) before the window opened; a trickle into vswh has replaced it (the start spike note), and the start_dump rows hold the dumped output after a late reference start.
 
 .. list-table:: Further figures
    :header-rows: 1
@@ -249,7 +267,7 @@ The worst error of the whole circuit comes from the reset window, which the func
      - fast
      - Bench, source
    * - gain, iout at code 255 over the iref pin current (ideal 25.5), nominal
-     - 25.455
+     - 25.456
      - 25.478
      - 25.408
      - linearity, extracted array
@@ -274,7 +292,7 @@ The worst error of the whole circuit comes from the reset window, which the func
      -
      - power, extracted array
    * - energy of a write from 255 to 0, and from 0 to 255 (pJ)
-     - 1.43, 1.33
+     - 1.45, 1.35
      -
      -
      - power, extracted array
@@ -304,60 +322,60 @@ The bias keeps its currents in both ranges. Eight more bare copies join the stac
      - 2.562
      - 2.548
      - 2.577
-     - lfp_linearity, extracted array
+     - lfp_linearity, model over extracted block runs
    * - worst DNL under mismatch (LSB of the range), 10 samples a corner
      - 0.6
-     - 0.327
-     - 0.364
+     - 0.326
+     - 0.363
      - 0.299
-     - lfp_linearity, extracted array
+     - lfp_linearity, model over extracted block runs
    * - worst INL under mismatch (LSB of the range), 10 samples a corner
      - 1.0
-     - 0.550
-     - 0.610
-     - 0.504
-     - lfp_linearity, extracted array
+     - 0.549
+     - 0.609
+     - 0.500
+     - lfp_linearity, model over extracted block runs
    * - worst INL, stretch goal (LSB of the range)
      - 0.5
-     - 0.550, missed
-     - 0.610, missed
-     - 0.504, missed
-     - lfp_linearity, extracted array
+     - 0.549, missed
+     - 0.609, missed
+     - 0.4996
+     - lfp_linearity, model over extracted block runs
    * - full-scale change, output 0.2 to 0.6 V (LSB of the range)
      - 0.5
      - 
-     - 0.0074
+     - 0.0083
      - 
      - lfp_compliance, extracted array
    * - full-scale and mid-code shift after ten years, worse of two histories (LSB of the range)
      - 0.5
-     - 0.070, 0.033
+     - 0.071, 0.034
      - 
      - 
      - ageing, extracted array
    * - supply power at code 255, bench reference included (uW)
      - 7
-     - 5.89
+     - 5.91
      - 
      - 
      - lfp_power, extracted array
    * - full-scale settling to 0.5 LSB, stretch goal (us)
      - 2.0
-     - 0.508
-     - 0.578
-     - 0.484
+     - 0.548
+     - 0.544
+     - 0.516
      - lfp_settling, extracted array
    * - whole circuit after a range change, worst error (LSB of the range)
      - 0.5
-     - 0.045
-     - 0.056
-     - 0.0046
+     - 0.139
+     - 0.194
+     - 0.304
      - lfp_function, extracted array
    * - range change to 0.5 LSB of the new range, code 255 (us)
      - 200
      - 18.84
-     - 17.37
-     - 19.94
+     - 17.38
+     - 19.93
      - range_change, extracted array
    * - supply current during a range change (× its final action-potential value)
      - 1.25
@@ -367,40 +385,46 @@ The bias keeps its currents in both ranges. Eight more bare copies join the stac
      - range_change, extracted array
    * - supply current after a late reference start, action-potential range (× final)
      - 1.25
-     - 1.115
-     - 1.154
-     - 1.003
+     - 1.124
+     - 1.145
+     - 1.004
      - reference_step, extracted array
    * - the same in the LFP range (× final)
      - 1.5
-     - 1.028
-     - 1.034
-     - 1.107
+     - 1.008
+     - 1.032
+     - 1.000
      - lfp_reference_step, extracted array
    * - model against transistors, worst INL (LSB of the range), 5 samples
      - 0.2
-     - 0.0032
+     - 0.0030
      - 
      - 
      - lfp_model, extracted array
+   * - model against the transistor staircase, worst code (LSB of the range), samples 1 and 2
+     - 0.1
+     - 0.0085
+     - 0.034
+     - 0.022
+     - lfp_model, extracted array
 
-The worst DNL and INL of the LFP range under mismatch fall on sample 3 (DNL) and sample 4 (INL) at every corner. The stretch goal of 0.5 LSB on the worst INL is missed at every corner (0.550, 0.610 and 0.504 LSB at typical, slow and fast) and stands in the pending list. A unit at 10 nA works at a gm/ID near 22 /V against 12.6 /V at 100 nA, so its current mismatch, and with it the INL in LSB of the range, is about 1.75 times the action-potential range's, which the plan of the range put at about 0.47 LSB. With nominal devices the LFP staircase gives DNL of 0.010, 0.040 and 0.012 LSB and INL of 0.008, 0.034 and 0.007 LSB at typical, slow and fast.
+The worst DNL and INL of the LFP range under mismatch fall on sample 3 (DNL) and sample 4 (INL) at every corner. The stretch goal of 0.5 LSB on the worst INL is missed at typical and slow (0.549 and 0.609 LSB) and met at fast by 0.0004 LSB (0.4996 LSB), and the full staircases of ``make linearity`` miss it at all three corners (0.550, 0.610 and 0.504 LSB), so it stands in the pending list. A unit at 10 nA works at a gm/ID near 22 /V against 12.6 /V at 100 nA, so its current mismatch, and with it the INL in LSB of the range, is about 1.75 times the action-potential range's, which the plan of the range put at about 0.47 LSB. With nominal devices the model over block runs gives DNL of 0.00008 to 0.0022 LSB and INL of 0.00008 to 0.0040 LSB, where the staircases, whose low codes settle slowly into the load at 10 nA a step, give up to 0.040 and 0.034 LSB.
 
 The DAC's own gain in the LFP range, iout at code 255 over the iref pin current, is 2.5498, 2.5498 and 2.5533 at typical, slow and fast with nominal devices (ideally 2.55). The +0.13 % at fast has not been traced to a device. The larger leak into the 100-unit diode that the mirror leak note describes was found at fast and removed.
 
 Out of the LFP range its 90 units are idle, and their line floats to vdd. The ``line_leak`` bench (``signoff sim`` at each corner, not part of the sign-off run, since no row reads it) gives action-potential full scale with the LFP line within −13, −2 and −30 ppm of full scale without it at slow, typical and fast, with the idle line at vdd.
 
-The start path bounds the supply current when a reference starts late on a supply that is up: at most 1.115, 1.154 and 1.003 times its final value in the action-potential range and 1.028, 1.034 and 1.107 in the LFP range (slow, typical, fast), where the first circuit reached 80 uA against 27.9 uA at slow. 128 channels whose references start together therefore draw at most 1.154 times their final current. A change of range settles to 0.5 LSB of the new range within 17.4 to 19.9 us, with the supply current at most 1.014 times the action-potential value.
+The start path bounds the supply current when a reference starts late on a supply that is up: at most 1.124, 1.145 and 1.004 times its final value in the action-potential range and 1.008, 1.032 and 1.000 in the LFP range (typical, slow, fast), where the first circuit reached 80 uA against 27.9 uA at slow. 128 channels whose references start together therefore draw at most 1.145 times their final current. A change of range settles to 0.5 LSB of the new range within 17.4 to 19.9 us, with the supply current at most 1.014 times the action-potential value.
 
-Over the 30 mismatch samples LFP full scale spans 2.390 to 2.677 uA and the DAC's own gain error −0.22 to +0.45 %. The model of the LFP range agrees with the transistors' worst INL within 0.0006 to 0.0032 LSB of the range over the five samples at typical, with worst INL from 0.29 to 0.55 LSB.
+Over the 30 mismatch samples LFP full scale spans 2.390 to 2.677 uA and the DAC's own gain error −0.22 to +0.45 %. The model of the LFP range agrees with the transistors' worst INL within 0.0008 to 0.0030 LSB of the range over the five samples at typical, with worst INL from 0.30 to 0.55 LSB.
 Ageing
 ------
 
 The ageing law shifts the threshold of every MOS device of the decoder and core by its DC stress at mid-code (code 128), taken from one operating point at the typical corner. A PMOS device shifts by 15 mV × (|VGS| / 0.6 V)^3. An NMOS device shifts by 15 mV × (VDS / 0.6 V)^3 while it conducts (|ID| of 1 nA or more), and not at all otherwise. A positive shift raises |Vth| of both types. The ageing bench adds each shift to the device's threshold offset and measures codes 255 and 128 before and after in the same ngspice process. The bench reference, the load and the bench sources are not aged, and the register, which only holds the levels of the on lines, is not part of this DC bench.
 
-The shift reached 881 devices, at most 120 mV. Full scale moved by 0.030 LSB and mid-code by 0.015 LSB (limit 0.5 LSB each). The source-drain voltage of an array unit rose from 0.232 to 0.242 V because the PMOS diode of the cascode bias shifts by 16.2 mV and the cascodes by 3.9 mV. The diode units see the same rise, so the ratio holds. The largest shifts, up to 120 mV, fall on logic and driver devices with the full supply on their gates, which only switch.
+The shift reached 881 devices, at most 120 mV. Full scale moved by 0.029 LSB and mid-code by 0.015 LSB (limit 0.5 LSB each). The source-drain voltage of an array unit rose from 0.232 to 0.242 V because the PMOS diode of the cascode bias shifts by 16.2 mV and the cascodes by 3.9 mV. The diode units see the same rise, so the ratio holds. The largest shifts, up to 120 mV, fall on logic and driver devices with the full supply on their gates, which only switch.
 
-In the LFP range the rows take the worse of two histories, each a stress at mid-code followed by the LFP range's codes 255 and 128: stressed in the action-potential range, where the 90 idle units' cascodes see VSG5, LFP full scale moved by 0.070 LSB and mid-code by 0.033 LSB of the range; stressed in the LFP range, by 0.015 and 0.006 LSB (typical). The LFP bias note gives the same figures at fast, outside the rows' corner, where the diode's own cascode is in triode.
+In the LFP range the rows take the worse of two histories, each a stress at mid-code followed by the LFP range's codes 255 and 128: stressed in the action-potential range, where the 90 idle units' cascodes see VSG5, LFP full scale moved by 0.071 LSB and mid-code by 0.034 LSB of the range; stressed in the LFP range, by 0.006 and 0.009 LSB (typical). The LFP bias note gives the same figures at fast, outside the rows' corner, where the diode's own cascode is in triode.
 
 Area
 ----
@@ -421,9 +445,9 @@ Real-number model
 
 ``model/idac_model.sv`` is a real-number SystemVerilog model of the core. The current of a code is the code-0 current plus, for every on line, the line current at vref and that line's units times one unit's output conductance times (vout − vref). A line that is x or z prints a message and gives a current that is not a number. The model reads its parameters from a file and stops with an error when one is missing.
 
-The model bench measures the parameters from operating points of the decoder and core with the output forced to 0.4 V (each bit against code 0, each segment against the count below it, and code 255 at 0.2 and 0.6 V for the conductance), in the same ngspice process as the linearity staircase, so both see one mismatch draw. The model then runs through the RTL decoder at each code's output voltage from the staircase. Over the five samples at typical, the worst INL of the model and of the transistors differ by 0.00005 to 0.00037 LSB (limit 0.2 LSB), with worst INL from 0.091 to 0.166 LSB.
+The linearity and model benches take the parameters from the same block runs of the core with the output forced to 0.4 V: each line's current is its output switch's channel current with the line on (code 15 for the bits, code 240 for the segments) less the same at code 0, and code 255 at 0.2 and 0.6 V gives the conductance. Each code's output voltage comes from the sample's own load curve, swept in the same process, and the model runs through the RTL decoder in Icarus. The model bench runs the 256-code staircase first in the same ngspice process, so both see one mismatch draw. Over the five samples at typical, the worst INL of the model and of the transistors differ by 0.00007 to 0.00052 LSB (limit 0.2 LSB), with worst INL from 0.157 to 0.302 LSB, and no code differs by more than 0.0014 LSB at any corner on samples 1 and 2 (limit 0.1 LSB).
 
-With one unit taken out of segment 8 (the planted fault segment_15_units), the model's line current of that segment falls by 100 nA and its worst INL rises from 0.0022 to 0.5006 LSB and worst DNL from 0.0023 to 0.9989 LSB at typical with nominal devices, while it still agrees with the transistors within 0.0005 LSB (model bench run on a patched copy while designing).
+With one unit taken out of segment 8 (the planted fault segment_15_units), the model's line current of that segment falls by 100 nA and its worst INL rises from 0.0022 to 0.5006 LSB and worst DNL from 0.0023 to 0.9989 LSB at typical with nominal devices, while it still agrees with the transistors within 0.0005 LSB (model bench run on a patched copy while designing, with the line currents of that time taken as differences of codes). In the sign-off the same fault reads 1.0002 LSB on the systematic DNL row (limit 0.1 LSB) at every corner.
 
 ``make population`` runs ten transistor samples of the model bench at typical, takes one unit's spread from their line currents (σ(I)/I = 1.189 %), and runs 10,000 drawn samples through the model. Every drawn sample meets DNL 0.6 LSB, INL 1.0 LSB and the INL stretch goal of 0.5 LSB. The worst of them is 0.325 LSB of DNL and 0.437 LSB of INL. These yields come from the model, with parameters from transistor runs on the extracted array, and hold random unit mismatch only.
 
@@ -432,7 +456,7 @@ Plots
 
 .. figure:: datasheet_transfer.png
 
-   Output current against code at typical with nominal devices (left), and DNL and INL of the ten mismatch samples at typical (thin) with the nominal (bold) and the limits (dashed). Linearity bench of the sign-off run, extracted array.
+   Output current against code at typical with nominal devices (left), and DNL and INL of the ten mismatch samples at typical (thin) with the nominal (bold) and the limits (dashed). Full transistor staircases of ``make linearity`` (the linearity record), extracted array.
 
 .. figure:: datasheet_compliance.png
 
@@ -449,4 +473,4 @@ Plots
 What was not run
 ----------------
 
-The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run at the corner crossings, and in the transient benches only in the records at slow of the note on start records. Noise and supply rejection were not simulated in either range. The routed logic with its repair buffers was timed but not simulated in ngspice. The linearity staircases drive the on lines from bench sources, so the decoder and register are simulated only in the transient benches. The ``line_leak`` and ``headroom`` benches have no row and run only by ``signoff sim``, outside the sign-off run. The model population (``make population``) was not rerun after the LFP range was added. The crossings (``make crossings``) were rerun with the register and both ranges before the start pull-up of vswh was added, and were not repeated after it or after the trickle that replaced it.
+The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run at the corner crossings, and in the transient benches only in the records at slow of the note on start records. Noise and supply rejection were not simulated in either range. The routed logic with its repair buffers was timed but not simulated in ngspice. The linearity and model benches drive the on lines from bench sources, so the decoder and register are simulated only in the transient benches. The ``line_leak`` and ``headroom`` benches have no row and run only by ``signoff sim``, outside the sign-off run. The model population (``make population``) was not rerun after the LFP range was added. CROSSINGS_SENTENCE

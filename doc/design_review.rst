@@ -157,7 +157,7 @@ Drawn array, register, model and flow
      - Covered by
    * - A reference that starts late on a supply already up peaks the supply current at 80.1 uA against 27.9 uA at slow, while vcas sits near vdd and holds the diode's cascodes off.
      - serious
-     - A start path in ``idac_bias``: a cascoded replica of one unit is set against two thirds of a bare copy, and pulls vcas down through a current-limited device only while the cascodes are held off. Otherwise its pull-down has VGS of −0.26 V or less, so the bias keeps no loop in operation (the LFP bias note). A trickle into vswh holds it near its operating level meanwhile, so the off output switches stay off (the start spike note). The supply current now peaks at 1.154, 1.115 and 1.003 times its final value at slow, typical and fast (the sign-off run of a clean clone, nominal, extracted array, the rest schematic).
+     - A start path in ``idac_bias``: a cascoded replica of one unit is set against two thirds of a bare copy, and pulls vcas down through a current-limited device only while the cascodes are held off. Otherwise its pull-down has VGS of −0.26 V or less, so the bias keeps no loop in operation (the LFP bias note). A trickle into vswh holds it near its operating level meanwhile, so the off output switches stay off (the start spike note). The supply current now peaks at 1.145, 1.124 and 1.004 times its final value at slow, typical and fast (the sign-off run of a clean clone, nominal, extracted array, the rest schematic).
      - Rows reference_step (1.25 × the final supply current) and lfp_reference_step (1.5 ×) at every corner, and both benches at the crossings.
    * - The DAC's own output noise is not stated, and the diode's flicker noise dominates it through the current gain of 25.5.
      - moderate
@@ -193,11 +193,11 @@ Local-field-potential range
      - Row lfp_power; the LFP bias current in the bias note.
    * - Nothing bounded the reference step. Every copy on vbp is empty before the reference starts, the LFP copies included.
      - serious
-     - The same start path and pull-up. In the LFP range the supply current peaks at 1.034, 1.028 and 1.107 times its final value at slow, typical and fast, and at 1.154, 1.115 and 1.003 in the action-potential range (the sign-off run of a clean clone).
+     - The same start path, and the trickle into vswh that replaced the pull-up. In the LFP range the supply current peaks at 1.032, 1.008 and 1.000 times its final value at slow, typical and fast, and at 1.145, 1.124 and 1.004 in the action-potential range (the sign-off run of a clean clone).
      - Rows reference_step and lfp_reference_step at every corner.
    * - The idle LFP units' cascodes see VSG5 instead of VSG2 in the action-potential range and age about 12 mV more, which at VSD1 = 0.1 V moves LFP full scale about 2.6 LSB.
      - serious
-     - M5 drives vcas in both ranges, and eight more bare copies join the stack in the LFP range, so VSD1 is 0.216 to 0.238 V for an array unit and 0.216 to 0.228 V for a diode unit at every corner. At fast the diode's own cascode is in triode (VSD2 0.026 V), since VSG1 of a 10 nA unit is only 0.25 V there, and M1 still sets the current. The idle cascodes' extra shift moves LFP full scale 0.070 LSB at typical (the sign-off run) and 0.017 LSB at fast (``signoff sim``), stressed in the action-potential range. The LFP bias note gives the figures and the first stack, which left VSD1 at 0.121 V at fast.
+     - M5 drives vcas in both ranges, and eight more bare copies join the stack in the LFP range, so VSD1 is 0.216 to 0.238 V for an array unit and 0.216 to 0.228 V for a diode unit at every corner. At fast the diode's own cascode is in triode (VSD2 0.026 V), since VSG1 of a 10 nA unit is only 0.25 V there, and M1 still sets the current. The idle cascodes' extra shift moves LFP full scale 0.071 LSB at typical (the sign-off run) and 0.017 LSB at fast (``signoff sim``), stressed in the action-potential range. The LFP bias note gives the figures and the first stack, which left VSD1 at 0.121 V at fast.
      - Rows lfp_ageing_full_scale and lfp_ageing_mid_code, the worse of stress at mid-code in either range; ``lfp_linearity`` prints VSD1 and VSD2 of an LFP diode unit and an array unit.
    * - A change from the LFP to the action-potential range repeats the late-reference overshoot on one clk edge.
      - serious

@@ -98,3 +98,5 @@ These records hold the benches that start the reference, each run once outside C
 Every finished sample meets the limits of the rows (function 0.5 LSB, range_change 200 us, range_change_peak 1.25, start_dump 0.5 LSB). Under mismatch the function bench's worst error comes from the written codes, against their own endpoint line, and no longer from the reset window, which reads 0.019 to 0.021 LSB in every finished sample.
 
 The function bench stopped on sample 5 at 35.9953 us, just as the code pins change 5 ns ahead of the write at 36 us, with a time step too small at irefpin, the reference's output. The same sample stopped at 36 us before the start circuit and the floor were changed. Hand runs of the built deck of sample 5 to 40 us stopped at the same time as it stands, and passed that point with any one of trapezoidal integration, reltol of 5e-5, trtol of 1, or a largest step of 25 or 10 ns. The whole deck with reltol of 5e-5 gave a worst error of 0.147 LSB, a reset error of 0.020 LSB and full scale of 26.517 uA (``measure.function`` on its record, as the sign-off reads it). The bench itself is unchanged, since no single setting was shown to cure the stall rather than move it.
+
+The start_dump column was run with the reference's 1 pA floor. Since the crossings the benches that empty the core hold it at 10 pA (the reference-step floor note), and the sign-off run of a clean clone that the README quotes, with that floor, gave start_dump_mismatch 0.0083 to 0.0095 LSB over the same ten samples at slow.

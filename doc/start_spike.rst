@@ -18,7 +18,7 @@ Fix
 
 A start needs vswh up before the cells conduct, without a fast edge on the gates. The pull-up on sense is gone, and a long PMOS with its gate on vss, ``xmwu`` (0.15/100 um), feeds vswh a trickle that needs no reference, 29 to 38 nA over the corners at 0.3 V below vdd (the device alone, one hand run at each corner). While the bias is empty the branch's diodes carry only this trickle, so vswh waits near its operating level instead of near vss (0.83, 0.86 and 0.76 V at typical, slow and fast in the bias note's runs), and when the reference starts it rises the rest of the way as slowly as its branch fills. Nothing switches at the start. In operation the trickle adds to the branch's 100 nA (the bias note's headroom figures).
 
-The function bench now reads its reset window from the reference's start at 15 us. ``lfp_function`` reads its reset, which is in the action-potential range, from 15 us to its first write at 30 us, against its code 0 and in LSB of its own range (10 nA), which is the stricter reading. The ``start_dump`` bench starts the reference on a supply that is already up, with rst_n low and code 0, after 1 ms with the reference on its 1 pA floor, and prints the highest output current from the start on in LSB of 100 nA. Its rows start_dump (every corner) and start_dump_mismatch (slow, ten mismatch samples) hold it to 0.5 LSB.
+The function bench now reads its reset window from the reference's start at 15 us. ``lfp_function`` reads its reset, which is in the action-potential range, from 15 us to its first write at 30 us, against its code 0 and in LSB of its own range (10 nA), which is the stricter reading. The ``start_dump`` bench starts the reference on a supply that is already up, with rst_n low and code 0, after 1 ms with the reference on its floor (10 pA since the crossings, the reference-step floor note), and prints the highest output current from the start on in LSB of 100 nA. Its rows start_dump (every corner) and start_dump_mismatch (slow, ten mismatch samples) hold it to 0.5 LSB.
 
 Figures
 -------
