@@ -420,7 +420,7 @@ Over the 30 mismatch samples LFP full scale spans 2.390 to 2.677 uA and the DAC'
 Ageing
 ------
 
-The ageing law shifts the threshold of every MOS device of the decoder and core by its DC stress at mid-code (code 128), taken from one operating point at the typical corner. A PMOS device shifts by 15 mV × (|VGS| / 0.6 V)^3. An NMOS device shifts by 15 mV × (VDS / 0.6 V)^3 while it conducts (|ID| of 1 nA or more), and not at all otherwise. A positive shift raises |Vth| of both types. The ageing bench adds each shift to the device's threshold offset and measures codes 255 and 128 before and after in the same ngspice process. The bench reference, the load and the bench sources are not aged, and the register, which only holds the levels of the on lines, is not part of this DC bench.
+The ageing law shifts the threshold of every MOS device of the decoder and core by its DC stress at mid-code (code 128), taken from one operating point at the typical corner. A PMOS device shifts by 15 mV × (\|VGS\| / 0.6 V)^3. An NMOS device shifts by 15 mV × (VDS / 0.6 V)^3 while it conducts (\|ID\| of 1 nA or more), and not at all otherwise. A positive shift raises \|Vth\| of both types. The ageing bench adds each shift to the device's threshold offset and measures codes 255 and 128 before and after in the same ngspice process. The bench reference, the load and the bench sources are not aged, and the register, which only holds the levels of the on lines, is not part of this DC bench.
 
 The shift reached 881 devices, at most 120 mV. Full scale moved by 0.029 LSB and mid-code by 0.015 LSB (limit 0.5 LSB each). The source-drain voltage of an array unit rose from 0.232 to 0.242 V because the PMOS diode of the cascode bias shifts by 16.2 mV and the cascodes by 3.9 mV. The diode units see the same rise, so the ratio holds. The largest shifts, up to 120 mV, fall on logic and driver devices with the full supply on their gates, which only switch.
 
