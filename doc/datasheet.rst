@@ -464,7 +464,7 @@ Plots
 
 .. figure:: datasheet_step.png
 
-   Full-scale step from code 0 to 255 and back, loaded by the NMOS diode and 1 pF, at the three corners, with the 0.5 LSB band around the final values in the insets. The switching glitch in the first few nanoseconds is clipped. Its peaks are −420 and +124 uA at typical, −262 and +119 uA at slow and −577 and +113 uA at fast in this run, against −195 and +75 uA in the earlier record of the datasheet; the change was not investigated. Settling bench of the sign-off run, extracted array.
+   Full-scale step from code 0 to 255 and back, loaded by the NMOS diode and 1 pF, at the three corners, with the 0.5 LSB band around the final values in the insets. The switching glitch in the first few nanoseconds is clipped. Its peaks are −429 and +125 uA at typical, −263 and +120 uA at slow and −605 and +120 uA at fast in this run, against −195 and +75 uA in the earlier record of the datasheet; the change was not investigated. Settling bench of the sign-off run, extracted array.
 
 .. figure:: idac_array.png
 
