@@ -3,7 +3,7 @@ Corner crossings
 
 The locked corners pair slow transistors with the low supply and 0 C, and fast transistors with the high supply and 70 C, with the kit's passives on the same side as the transistors. The specification's ranges (supply 1.08 to 1.32 V, temperature 0 to 70 C) also allow the opposite pairings, and the passives can fall on the other side from the transistors. Each block's shortest testbench was run once at these crossings, outside CI, and the power-up testbench was also run at the three locked corners.
 
-Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The other blocks are simulated from their netlists as written by xschem, and the decoder and code register as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. signoff words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics. The runs were made with the register, the LFP range, the bias with its start path and the mirror with its LFP replica, before the start pull-up of vswh (the LFP bias note) was added, and were not repeated after it.
+Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The other blocks are simulated from their netlists as written by xschem, and the decoder and code register as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. signoff words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics. The runs were made on the circuit of the sign-off run that the README quotes: the register, both ranges, the bias with its start path and the trickle into vswh that replaced the start pull-up (the start spike note), and the benches with their reference floors (the reference-step floor note).
 
 Corners
 -------
@@ -78,11 +78,17 @@ Testbenches
    * - ``reference_step``, ``lfp_reference_step``
      - the bias's start path
      - code 255 on a steady supply, the reference off from 2 us and starting again in 1 us at 100 us, supply current peak over its final value
+   * - ``start_dump``
+     - the start in reset, with the register
+     - code 0 and rst_n low on a steady supply, the reference on its 10 pA floor for 1 ms and starting again in 1 us, highest output current after the start
+   * - ``function``, ``lfp_function``
+     - the whole circuit with its register
+     - power-up in reset, the reference 10 us after the supply, one write of each code, in the action-potential range and after a change to the LFP range, the reset read from the reference's start
    * - ``powerup``
      - start-up of the bias, which has no loop
      - see below
 
-The linearity staircases (256 codes, about three minutes a run), the ``function`` code sequences, the range change and the ``ageing`` bench were not run at the crossings.
+The linearity and model benches, the range change and the ``ageing`` bench were not run at the crossings.
 
 Power-up testbench
 ------------------
@@ -108,14 +114,14 @@ The step is capped at 2 us, and at about 100 ns for the 100 us after the referen
 Running
 -------
 
-``make crossings`` builds the netlists and the array's layout, then runs each of the nine testbenches above at each crossing and the power-up testbench at the three locked corners. Each run is one ``signoff sim`` call with ``--samples 0`` on one core, into ``build/crossings/BENCH.CORNER/``, and ``CROSSINGS_JOBS`` of them run at a time (two unless set). In every run signoff extracts the array from ``build/layout/idac_array.gds`` and simulates the extraction. ``crossings/summary.py`` then writes ``build/crossings/summary.md``, which lists every printed figure with the limit of its row and signoff's verdict. A run that prints no figures is listed as failed, with the reason that signoff gave, and a run with no log is listed as not finished. In either case make exits non-zero after the table is written. ``crossings/results.md`` is a copy of that table from the recorded run.
+``make crossings`` builds the netlists and the array's layout, then runs each of the twelve testbenches above at each crossing and the power-up testbench at the three locked corners. Each run is one ``signoff sim`` call with ``--samples 0`` on one core, into ``build/crossings/BENCH.CORNER/``, and ``CROSSINGS_JOBS`` of them run at a time (two unless set). In every run signoff extracts the array from ``build/layout/idac_array.gds`` and simulates the extraction. ``crossings/summary.py`` then writes ``build/crossings/summary.md``, which lists every printed figure with the limit of its row and signoff's verdict. A run that prints no figures is listed as failed, with the reason that signoff gave, and a run with no log is listed as not finished. In either case make exits non-zero after the table is written. ``crossings/results.md`` is a copy of that table from the recorded run.
 
-The recorded run, ``make crossings CROSSINGS_JOBS=8``, took 921 s of wall time for its 39 runs on this machine's 8 cores, and no run failed.
+The recorded run, ``make crossings CROSSINGS_JOBS=8``, took 1,358 s of wall time for its 51 runs on this machine's 8 cores, with nothing else running for most of it, and no run failed. A run before it, with the reference-step benches and ``start_dump`` still on the 1 pA floor, stopped both at fast_low_supply with a time step too small at rin, which the reference-step floor note gives with its fix. Its other runs are not kept, since its folder was emptied by mistake before its summary was copied, and their figures are not quoted here.
 
 Results
 -------
 
-Every row holds at every crossing but one figure: ``lfp_power`` at fast_wcs is 7.053 uW against the 7 uW that the specification of the range states at typical. Power and compliance are stated at the typical and slow corners only, so at the crossings those limits serve as a comparison. The supply current there is 5.343 uA, about what the LFP range draws at fast, and the 1.32 V supply makes the rest; the same current at 1.2 V is 6.41 uW. The circuit was not changed for it.
+Every row holds at every crossing but one figure: ``lfp_power`` at fast_wcs is 7.113 uW against the 7 uW that the specification of the range states at typical. Power and compliance are stated at the typical and slow corners only, so at the crossings those limits serve as a comparison. The supply current there is 5.389 uA, about what the LFP range draws at fast, and the 1.32 V supply makes the rest; the same current at 1.2 V is 6.47 uW. The circuit was not changed for it. The full list of figures is in ``crossings/results.md``, written by ``crossings/summary.py`` from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -128,52 +134,76 @@ Every row holds at every crossing but one figure: ``lfp_power`` at fast_wcs is 7
      - fast_wcs
    * - ``power.total_uw`` (uW)
      - at most 80
-     - 37.221
-     - 30.838
-     - 30.290
-     - 37.933
+     - 37.253
+     - 30.861
+     - 30.293
+     - 37.992
    * - ``settling.full_scale_settle_us`` (us)
      - at most 2, stretch
-     - 0.0516
-     - 0.0835
-     - 0.0482
-     - 0.0875
+     - 0.051
+     - 0.084
+     - 0.049
+     - 0.076
    * - ``compliance.full_scale_change_lsb`` (LSB)
      - at most 0.5
-     - 0.0069
-     - 0.0205
-     - 0.0074
-     - 0.0138
+     - 0.0071
+     - 0.0217
+     - 0.0073
+     - 0.0164
    * - ``lfp_power.total_uw`` (uW)
      - at most 7
-     - 6.447
-     - 5.666
-     - 5.234
-     - 7.053
+     - 6.481
+     - 5.689
+     - 5.236
+     - 7.113
    * - ``lfp_settling.full_scale_settle_us`` (us)
      - at most 2, stretch
      - 0.535
      - 0.480
-     - 0.521
-     - 0.544
+     - 0.488
+     - 0.570
    * - ``lfp_compliance.full_scale_change_lsb`` (LSB of the range)
      - at most 0.5
-     - 0.0088
-     - 0.0744
-     - 0.0082
-     - 0.0673
+     - 0.0110
+     - 0.0762
+     - 0.0083
+     - 0.0725
    * - ``reference_step.peak_ratio``
      - at most 1.25
-     - 1.128
+     - 1.127
      - 1.006
      - 1.145
      - 1.004
    * - ``lfp_reference_step.peak_ratio``
      - at most 1.5
-     - 1.033
-     - 1.001
      - 1.034
+     - 1.001
+     - 1.032
      - 1.000
+   * - ``start_dump.peak_lsb`` (LSB)
+     - 0.5
+     - 0.0085
+     - 0.0088
+     - 0.0090
+     - 0.0078
+   * - ``function.worst_error_lsb`` (LSB)
+     - 0.5
+     - 0.020
+     - 0.015
+     - 0.020
+     - 0.030
+   * - ``function.full_scale_ua`` (uA)
+     - 24.735 to 26.265
+     - 25.513
+     - 25.512
+     - 25.403
+     - 25.602
+   * - ``lfp_function.worst_error_lsb`` (LSB of the range)
+     - 0.5
+     - 0.195
+     - 0.146
+     - 0.195
+     - 0.255
    * - ``powerup_full_scale_ua`` (uA)
      - 24.735 to 26.265
      - 25.513
@@ -183,14 +213,14 @@ Every row holds at every crossing but one figure: ``lfp_power`` at fast_wcs is 7
    * - ``powerup_settle_us`` (us)
      - 
      - 22.00
-     - 21.17
-     - 22.38
-     - 20.24
+     - 21.15
+     - 22.37
+     - 20.22
    * - ``powerup_peak_ua`` (uA)
      - 
      - 26.85
      - 25.71
-     - 29.39
+     - 29.40
      - 25.73
 
 .. list-table:: Power-up at the locked corners
@@ -202,22 +232,22 @@ Every row holds at every crossing but one figure: ``lfp_power`` at fast_wcs is 7
      - slow
      - fast
    * - ``powerup_full_scale_ua`` (uA)
-     - 24.735 to 26.265
      - 25.525
      - 25.403
      - 25.602
+     - 25.602
    * - ``powerup_settle_us`` (us)
-     - 
      - 23.26
      - 22.38
+     - 20.21
      - 20.24
    * - ``powerup_peak_ua`` (uA)
-     - 
-     - 28.92
-     - 29.39
+     - 28.91
+     - 29.40
+     - 25.73
      - 25.73
 
-The passives barely move any figure. The power-up figures of slow and slow_bcs, and of fast and fast_wcs, agree to within 0.003 us and 0.001 uA, because the array's wiring does not follow the cap corner and the wire loads that do are small against the gate capacitance on vbp.
+The passives barely move any figure. The power-up figures of slow and slow_bcs, and of fast and fast_wcs, agree to within 0.009 us and 0.001 uA, because the array's wiring does not follow the cap corner and the wire loads that do are small against the gate capacitance on vbp.
 
 Against the crossings run made before the register and the start path (the same benches on the extracted array of 13 by 27 units), the late reference's iout peak fell from 43.3, 76.6 and 31.1 uA to 28.9, 29.4 and 25.7 uA at typical, slow and fast, and the settling after the reference start grew from 14.3 to 14.6 us to 20.2 to 23.3 us.
 
@@ -228,6 +258,6 @@ The circuit starts at every corner and crossing, and iout settles to within 0.5 
 
 A reference that ramps with the supply was run by hand at the three locked corners, from a copy of the power-up testbench with the reference ramping from 0 to 1 uA over the same 1 ms as the supply and the run ending at 1.1 ms (the built decks, the kit's start-up file, one thread). The supply current peaked at 1.00008, 1.00008 and 1.00006 times its final value at typical, slow and fast, and iout at 1.00009, 1.00009 and 1.00007 times, so that start stays as clean as before the start path.
 
-With the reference off and the supply settled, the reference-step benches give an empty-core supply current of 0.072 uA at slow_bcs and 0.376 uA at fast_wcs, all leakage.
+With the reference on its floor and the supply settled, the reference-step benches give an empty-core supply current of 0.095 uA at slow_bcs and 0.437 uA at fast_wcs, all leakage.
 
-The ``function`` testbench applies its first code 15 us after its reference starts, and at the time of these runs read its reset window from 20 us (since then from the reference start). Its supply ramps in 5 us rather than 1 ms, so the state of vcas at the reference start differs from the power-up testbench's, and this testbench does not measure that case.
+The ``function`` testbench applies its first code 15 us after its reference starts and reads its reset window from the reference's start; at every crossing the reset window gave its worst error (0.015 to 0.030 LSB, and 0.146 to 0.255 LSB of the LFP range in ``lfp_function``). Its supply ramps in 5 us rather than 1 ms, so the state of vcas at the reference start differs from the power-up testbench's, and this testbench does not measure that case.
