@@ -473,4 +473,4 @@ Plots
 What was not run
 ----------------
 
-The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run at the corner crossings, and in the transient benches only in the records at slow of the note on start records. Noise and supply rejection were not simulated in either range. The routed logic with its repair buffers was timed but not simulated in ngspice. The linearity and model benches drive the on lines from bench sources, so the decoder and register are simulated only in the transient benches. The ``line_leak`` and ``headroom`` benches have no row and run only by ``signoff sim``, outside the sign-off run. The model population (``make population``) was not rerun after the LFP range was added. CROSSINGS_SENTENCE
+The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run at the corner crossings, and in the transient benches only in the records at slow of the note on start records. Noise and supply rejection were not simulated in either range. The routed logic with its repair buffers was timed but not simulated in ngspice. The linearity and model benches drive the on lines from bench sources, so the decoder and register are simulated only in the transient benches. The ``line_leak`` and ``headroom`` benches have no row and run only by ``signoff sim``, outside the sign-off run. The model population (``make population``) was not rerun after the LFP range was added. The crossings (``make crossings``) ran on the circuit of this run, with both function benches and the start in reset, and every row holds there (the crossings record).

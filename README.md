@@ -34,23 +34,28 @@ The code register loads on the rising clk edge and is cleared by rst_n without c
 
 ## Results
 
-Every figure below comes from one run, the whole sign-off `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (3,203 s on this machine's 8 cores, the whole of CI). The unit array is simulated from its drawn layout, extracted by Magic with wiring capacitance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors. The model rows compare the real-number model with the transistors of the same sample, the logic rows come from Icarus, and the flow rows from the logic's routed layout. Nominal devices unless the row says mismatch.
+Every figure below comes from one run, the whole sign-off `signoff run signoff/idac.toml` of a clean clone under `.ci/run` (1,517 s on this machine's 8 cores, the whole of CI). The unit array is simulated from its drawn layout, extracted by Magic with wiring capacitance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors. The linearity rows (full_scale, dnl, inl and their LFP and systematic rows) are the real-number model evaluated on each sample's own block runs of those transistors at that corner, and the model rows compare the model with the transistor staircase of the same sample. The logic rows come from Icarus, and the flow rows from the logic's routed layout. Nominal devices unless the row says mismatch.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| full_scale (uA) | 24.735 to 26.265 | 25.525 | 25.403 | 25.602 | linearity, nominal |
-| dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.187 | 0.200 | 0.176 | linearity |
-| inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.303 | 0.325 | 0.285 | linearity |
-| inl_stretch (LSB, stretch goal) | 0.5 | 0.303 | 0.325 | 0.285 | linearity |
-| compliance (LSB) | 0.5 | | 0.0072 | | compliance |
-| ageing_full_scale (LSB) | 0.5 | 0.030 | | | ageing |
+| full_scale (uA) | 24.735 to 26.265 | 25.525 | 25.403 | 25.601 | linearity, model over extracted block runs, nominal |
+| dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.187 | 0.200 | 0.176 | linearity, model over extracted block runs |
+| inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.302 | 0.325 | 0.284 | linearity, model over extracted block runs |
+| inl_stretch (LSB, stretch goal) | 0.5 | 0.302 | 0.325 | 0.284 | linearity, model over extracted block runs |
+| dnl_systematic (LSB) | 0.1 | 0.00018 | 0.00033 | 0.00034 | linearity, model over extracted block runs, nominal |
+| inl_systematic (LSB) | 0.1 | 0.00062 | 0.00037 | 0.0011 | linearity, model over extracted block runs, nominal |
+| compliance (LSB) | 0.5 | | 0.0073 | | compliance |
+| ageing_full_scale (LSB) | 0.5 | 0.029 | | | ageing |
 | ageing_mid_code (LSB) | 0.5 | 0.015 | | | ageing |
 | power (uW) | 80 | 33.9 | | | power |
-| settling (us, stretch goal) | 2.0 | 0.065 | 0.051 | 0.074 | settling |
-| function_typical (LSB) | 0.25 | 0.050 | | | function |
-| function (LSB) | 0.5 | 0.050 | 0.365 | 0.035 | function |
+| settling (us, stretch goal) | 2.0 | 0.065 | 0.051 | 0.076 | settling |
+| function_typical (LSB) | 0.25 | 0.016 | | | function |
+| function (LSB) | 0.5 | 0.016 | 0.020 | 0.034 | function |
 | function_full_scale (uA) | 24.735 to 26.265 | 25.525 | 25.403 | 25.602 | function |
-| model_agreement (LSB, worst of 5 mismatch samples) | 0.2 | 0.00053 | | | model |
+| start_dump (LSB) | 0.5 | 0.0074 | 0.0090 | 0.0079 | start_dump |
+| start_dump_mismatch (LSB, worst of 10 mismatch samples) | 0.5 | | 0.0095 | | start_dump |
+| model_agreement (LSB, worst of 5 mismatch samples) | 0.2 | 0.00052 | | | model |
+| model_code_agreement (LSB, worst of mismatch samples 1 and 2) | 0.1 | 0.00066 | 0.00077 | 0.0014 | model |
 | decoder_bench (failed checks) | 0 | 0 | | | decoder |
 | decoder_reset (unknown outputs) | 0 | 0 | | | decoder |
 | flow_setup_slack (ns) | 0 or more | 4.467 | | | flow, worst at the slow Liberty corner |
@@ -61,39 +66,42 @@ The rows of the local-field-potential range, in LSB of that range (10 nA) where 
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| lfp_full_scale (uA) | 2.4735 to 2.6265 | 2.562 | 2.548 | 2.577 | lfp_linearity, nominal |
-| lfp_dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.327 | 0.364 | 0.299 | lfp_linearity |
-| lfp_inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.550 | 0.610 | 0.504 | lfp_linearity |
-| lfp_inl_stretch (LSB, stretch goal) | 0.5 | 0.550 | 0.610 | 0.504 | lfp_linearity, missed |
-| lfp_compliance (LSB) | 0.5 | | 0.0074 | | lfp_compliance |
-| lfp_ageing_full_scale (LSB) | 0.5 | 0.070 | | | ageing |
-| lfp_ageing_mid_code (LSB) | 0.5 | 0.033 | | | ageing |
-| lfp_power (uW) | 7 | 5.89 | | | lfp_power |
-| lfp_settling (us, stretch goal) | 2.0 | 0.508 | 0.578 | 0.484 | lfp_settling |
-| lfp_function (LSB) | 0.5 | 0.045 | 0.056 | 0.0046 | lfp_function |
-| range_change (us) | 200 | 18.84 | 17.37 | 19.94 | range_change |
+| lfp_full_scale (uA) | 2.4735 to 2.6265 | 2.562 | 2.548 | 2.577 | lfp_linearity, model over extracted block runs, nominal |
+| lfp_dnl (LSB, worst of 10 mismatch samples) | 0.6 | 0.326 | 0.363 | 0.299 | lfp_linearity, model over extracted block runs |
+| lfp_inl (LSB, worst of 10 mismatch samples) | 1.0 | 0.549 | 0.609 | 0.500 | lfp_linearity, model over extracted block runs |
+| lfp_inl_stretch (LSB, stretch goal) | 0.5 | 0.549 | 0.609 | 0.4996 | lfp_linearity, missed at typical and slow |
+| lfp_compliance (LSB) | 0.5 | | 0.0083 | | lfp_compliance |
+| lfp_ageing_full_scale (LSB) | 0.5 | 0.071 | | | ageing |
+| lfp_ageing_mid_code (LSB) | 0.5 | 0.034 | | | ageing |
+| lfp_power (uW) | 7 | 5.91 | | | lfp_power |
+| lfp_settling (us, stretch goal) | 2.0 | 0.548 | 0.544 | 0.516 | lfp_settling |
+| lfp_function (LSB) | 0.5 | 0.139 | 0.194 | 0.304 | lfp_function |
+| range_change (us) | 200 | 18.84 | 17.38 | 19.93 | range_change |
 | range_change_peak (× final supply current) | 1.25 | 1.014 | 1.014 | 1.014 | range_change |
-| reference_step (× final supply current) | 1.25 | 1.115 | 1.154 | 1.003 | reference_step |
-| lfp_reference_step (× final supply current) | 1.5 | 1.028 | 1.034 | 1.107 | lfp_reference_step |
-| lfp_model_agreement (LSB, worst of 5 mismatch samples) | 0.2 | 0.0032 | | | lfp_model |
+| reference_step (× final supply current) | 1.25 | 1.124 | 1.145 | 1.004 | reference_step |
+| lfp_reference_step (× final supply current) | 1.5 | 1.008 | 1.032 | 1.000 | lfp_reference_step |
+| lfp_model_agreement (LSB, worst of 5 mismatch samples) | 0.2 | 0.0030 | | | lfp_model |
+| lfp_model_code_agreement (LSB, worst of mismatch samples 1 and 2) | 0.1 | 0.0085 | 0.034 | 0.022 | lfp_model |
 
-Every row with its corners is met, and so are the stretch rows of the action-potential range and lfp_settling. The stretch row lfp_inl_stretch is missed at every corner and stands in `signoff/pending`: a unit at 10 nA has a gm/ID near 22 /V against 12.6 /V at 100 nA, so its current mismatch is about 1.75 times larger. The worst DNL under mismatch falls on sample 7 in the action-potential range and on sample 3 in the LFP range, the worst INL on sample 4 in both. With nominal devices the linearity bench gives DNL of 0.0036, 0.0029 and 0.0053 LSB and INL of 0.0040, 0.0027 and 0.0057 LSB at typical, slow and fast, and the LFP bench DNL of 0.010, 0.040 and 0.012 LSB and INL of 0.008, 0.034 and 0.007 LSB of its range. One unit's σ(I)/I at 100 nA is 1.1 to 1.2 % (`doc/unit_sizing.rst`, from an earlier run).
+Every row with its corners is met, and so are the stretch rows of the action-potential range and lfp_settling. The stretch row lfp_inl_stretch is missed at typical and slow, and met at fast by 0.0004 LSB, so it stands in `signoff/pending`: a unit at 10 nA has a gm/ID near 22 /V against 12.6 /V at 100 nA, so its current mismatch is about 1.75 times larger. The worst DNL under mismatch falls on sample 7 in the action-potential range and on sample 3 in the LFP range, the worst INL on sample 4 in both, as in the full staircases. A block run is void when an operating point falls back to a transient one, when an operating point's switch currents, code 255 or a mixed code (127, 128, 239) miss their output current or the model by more than 0.05 LSB, or when full scale on the load misses the model by as much. In the run above the largest of these differences were 0.0057 LSB (sum of the lines at fast) in the action-potential range and 0.022 LSB (full scale on the load, a mismatch sample at fast) in the LFP range.
 
-The linearity staircases and the model benches drive the on lines from bench sources (`benches/fixture_lines.spice`), and the mismatch samples are therefore new draws against the runs that still had the decoder in them. The function bench holds rst_n low through power-up, releases it 10 ns ahead of the first write, and loads every code with one clk pulse. In the run above its worst error came from the reset window, which it then read from 20 us, 5 us after the reference starts. At slow the start pull-up of vswh put a spike into the dumped output 3.9 us after the reference start (232 nA at 19.90 us in a hand run of the slow deck), of which the window read only the tail (0.365 LSB), and under mismatch the spike moved into the window. The pull-up has since been replaced by a trickle that holds vswh near its operating level while the bias is empty, both function benches read their reset from the reference's start, and the rows start_dump and start_dump_mismatch hold the dumped output after a reference start in reset to 0.5 LSB. These rows and the changed circuit were not part of the run above, and their figures stand in the note on the start spike in reset.
+The full transistor staircases of both ranges, nominal and ten mismatch samples at each corner, are `make linearity` (`doc/linearity_record.rst`, 2,606 s with five runs side by side). They give the same worst figures on the same samples: DNL 0.186, 0.200 and 0.176 LSB and INL 0.302, 0.326 and 0.285 LSB at typical, slow and fast, and in the LFP range DNL 0.326, 0.364 and 0.299 LSB and INL 0.550, 0.610 and 0.504 LSB, so there the stretch goal is missed at all three corners. With nominal devices the model over block runs gives DNL of 0.00018 to 0.00034 LSB and INL of 0.00037 to 0.0011 LSB, where the staircases, read at the end of each 20 us window, give up to 0.0059 LSB, and in the LFP range up to 0.0022 and 0.0040 LSB against up to 0.040 and 0.034 LSB.
 
-Full scale is untrimmed. Over the 30 mismatch samples it spans 23.80 to 26.63 uA, and 2.390 to 2.677 uA in the LFP range, which includes the bench reference's own NMOS mirror. The DAC's own gain, iout at code 255 over the current drawn from the iref pin, is 25.455, 25.478 and 25.408 at typical, slow and fast with nominal devices (ideally 25.5), a gain error of −0.17, −0.09 and −0.36 %, and 2.5498, 2.5498 and 2.5533 in the LFP range (ideally 2.55), −0.010, −0.010 and +0.131 %. Over the mismatch samples the gain error spans −0.68 to +0.22 % and −0.22 to +0.45 %.
+The function bench holds rst_n low through power-up, releases it 10 ns ahead of the first write, and loads every code with one clk pulse. Both function benches judge the output in reset from the reference's start at 15 us. A start pull-up of vswh once put its own 0.76 V edge through the off output switches into the dumped output, 232 nA for 23 ns at slow, before the row's window opened; a trickle into vswh has replaced it, and the start now reaches the output by 2 nA at most (`doc/start_spike.rst`). At slow under ten mismatch samples, outside CI, nine samples of the function bench meet its row and sample 5 stops in the simulator at 36 us, which stands in `signoff/pending` (`doc/start_records.rst`).
 
-VSD1 of a diode unit and an array unit at full scale is 0.231 and 0.232 V at typical, 0.221 V for both at slow and 0.235 and 0.236 V at fast (linearity bench, nominal), and in the LFP range 0.229 and 0.230, 0.216 and 0.216, and 0.221 and 0.239 V. At fast the LFP diode's own cascode is in triode (VSD2 0.026 V), which the LFP bias note explains. The ageing bench raises VSD1 of the array unit from 0.232 to 0.242 V.
+Full scale is untrimmed. Over the 30 mismatch samples it spans 23.80 to 26.63 uA, and 2.390 to 2.677 uA in the LFP range, which includes the bench reference's own NMOS mirror. The DAC's own gain, iout at code 255 over the current drawn from the iref pin, is 25.456, 25.478 and 25.408 at typical, slow and fast with nominal devices (ideally 25.5), a gain error of −0.17, −0.09 and −0.36 %, and 2.5498, 2.5498 and 2.5533 in the LFP range (ideally 2.55), −0.010, −0.009 and +0.129 %. Over the mismatch samples the gain error spans −0.68 to +0.22 % and −0.22 to +0.45 %.
 
-The power bench also prints the energy of one write: 0.48 pJ for a write that keeps code 255, and 1.43 and 1.33 pJ for writes from 255 to 0 and from 0 to 255 (typical).
+VSD1 of a diode unit and an array unit at full scale is 0.231 and 0.232 V at typical, 0.221 V for both at slow and 0.235 and 0.236 V at fast (linearity bench, nominal, full scale on the load), and in the LFP range 0.229 and 0.230, 0.216 and 0.216, and 0.221 and 0.239 V. At fast the LFP diode's own cascode is in triode (VSD2 0.026 V), which the LFP bias note explains. The ageing bench raises VSD1 of the array unit from 0.232 to 0.242 V.
 
-The drawn array is 23,792 um² (`idac_array.area_um2` from `signoff run signoff/idac_array.toml` in the same CI run), 13 by 35 units of 12.6 by 3.45 um, with its own configuration of kind analog: DRC clean, LVS matched, and its segment row (each segment against sixteen units, nominal) below 1e-11 %. A picture is in `doc/idac_array.png`.
+The power bench also prints the energy of one write: 0.48 pJ for a write that keeps code 255, and 1.45 and 1.35 pJ for writes from 255 to 0 and from 0 to 255 (typical).
 
-CI took 3,203 s, against the 30 minutes that the specification aims at, so the aim is missed on this machine and stands in `signoff/pending`. The unit tests and the LU.b check ran first, then the sign-off, whose spec group took 2,610 s and its planted faults 447 s, with the array's own configuration beside it. The slowest benches are the 33 action-potential staircases (161 to 235 s each with eight runs side by side) and the 33 LFP staircases (152 to 201 s), then the three LFP function transients (504 to 513 s), the three function transients (417 to 448 s) and the five samples of each model bench (232 to 312 s). A staircase spends about 15,000 Newton iterations on about 5,200 time points, and on this machine each iteration of the extracted array with the rest of the core takes about 10 ms.
+The drawn array is 23,792 um² (`idac_array.area_um2` from `signoff run signoff/idac_array.toml` in the same CI run), 13 by 35 units of 12.6 by 3.45 um, with its own configuration of kind analog: DRC clean, LVS matched, and its segment row (each segment against sixteen units, nominal) met. A picture is in `doc/idac_array.png`.
+
+CI took 1,517 s from the build to the last verdict, inside the 30 minutes that the specification aims at, on this machine's 8 cores with nothing else running (1,521 s with the package step). The sign-off's spec group took 1,429 s and its planted faults 84 s, with the unit tests, the LU.b check and the array's own configuration beside it. The slowest benches are the three LFP function transients (428 to 470 s each with eight runs side by side) and the three function transients (356 to 441 s), then the nine runs of each model bench (165 to 226 s, the 256-code staircase with the block runs), the range change (121 to 152 s), settling and LFP settling (111 to 142 s), the reference steps (102 to 126 s) and the 13 start_dump runs (67 to 102 s); the 66 linearity runs of both ranges took 14 to 47 s each.
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| segment_15_units, segment 8 one unit short | array map, so layout and netlist both lose it | function_typical (0.499 LSB against 0.25) |
+| segment_15_units, segment 8 one unit short | array map, so layout and netlist both lose it | dnl_systematic (1.0002 LSB against 0.1, every corner) |
 | mirror_replica_gate_vdd, the diode's replica switch gated off | `idac_mirror` schematic | compliance (298.6 LSB against 0.5) |
 | cascode_gate_vss, the unit's cascode gates on vss | `idac_unit` schematic | not caught, a listed miss: the patch reaches only the array's LVS, not its extraction |
 | unit_on_neighbour_line, one unit drawn onto the next segment's line | layout script | the array's LVS |
@@ -102,7 +110,7 @@ CI took 3,203 s, against the 30 minutes that the specification aims at, so the a
 
 A population of 10,000 mismatch samples through the model, with one unit's spread taken from ten transistor samples of the model bench, meets every DNL and INL limit in every sample (`make population`, `doc/model_population.rst`). It was run before the LFP range was added and was not repeated.
 
-The crossings of supply, temperature and passives (`make crossings CROSSINGS_JOBS=8`, outside CI, 921 s) ran the shortest benches of both ranges, the reference steps and the power-up with the register on the extracted array, before the start pull-up of vswh, since replaced by a trickle, was added. Every row holds at every crossing. Against the typical-corner limit of lfp_power, fast_wcs draws 7.053 uW, from the 1.32 V supply. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 20.2 to 23.3 us after the reference starts, with the output peaking at 29.4 uA at slow (76.6 uA before the bias's start path). A reference that ramps with the supply peaks the supply current at 1.0001 times its final value (`doc/crossings.rst`).
+The crossings of supply, temperature and passives (`make crossings CROSSINGS_JOBS=8`, outside CI, 1,358 s for 51 runs) ran the shortest benches of both ranges, the reference steps, the start in reset, both function benches and the power-up with the register on the extracted array, on the circuit of the run above. Every row holds at every crossing. Against the typical-corner limit of lfp_power, fast_wcs draws 7.113 uW, from the 1.32 V supply. The power-up with a 1 ms supply ramp and the reference starting late settles within 0.5 LSB 20.2 to 23.3 us after the reference starts, with the output peaking at 29.4 uA at slow (76.6 uA before the bias's start path). A first run of the crossings stopped the reference-step and start benches at ff, 1.08 V and 70 C on the bench reference's 1 pA floor, which those benches now hold at 10 pA (`doc/crossings.rst`, `doc/reference_step_floor.rst`).
 
 ## Use
 
