@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -383,14 +382,6 @@ def test_failed_simulation_is_caught(tmp_path, monkeypatch, printed, code):
     with pytest.raises(MeasureError, match="ngspice failed"):
         blocks.simulate(tmp_path, "", [], ["op"])
     assert (tmp_path / "blocks.log").read_text().startswith(printed)
-
-
-@pytest.fixture
-def icarus(tmp_path):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not installed"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return tmp_path
 
 
 def test_model_in_icarus(icarus):

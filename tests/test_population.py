@@ -1,6 +1,4 @@
 import math
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -99,14 +97,6 @@ def test_transfers_must_be_complete(tmp_path):
 def test_no_runs_fail(tmp_path):
     with pytest.raises(MeasureError, match="no idac_model.params"):
         population.find_runs(tmp_path)
-
-
-@pytest.fixture
-def icarus(tmp_path):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not installed"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    return tmp_path
 
 
 def test_population_bench_reloads_every_sample(icarus):
