@@ -136,16 +136,24 @@ def _number(line, what):
     return value
 
 
-def _readings(text, pattern, what):
+def _code_key(match):
+    return int(match[1]), int(match[2])
+
+
+def _name_key(match):
+    return match[1]
+
+
+def _readings(text, pattern, what, key=_code_key):
+    """{key: value} of the printed lines that match pattern, each key once."""
     found = {}
     for line in text.splitlines():
         match = pattern.match(line)
         if not match:
             continue
-        key = int(match[1]), int(match[2])
-        if key in found:
-            raise MeasureError(f"{what} {key} is printed twice")
-        found[key] = _number(line, what)
+        if key(match) in found:
+            raise MeasureError(f"{what} {key(match)!r} is printed twice")
+        found[key(match)] = _number(line, what)
     return found
 
 
@@ -349,14 +357,7 @@ def pin_runs():
 
 def check_pin(text, vdd, runs):
     """Fails unless the printed range pin readings show the pin high in every named run."""
-    found = {}
-    for line in text.splitlines():
-        match = _PIN.match(line)
-        if not match:
-            continue
-        if match[1] in found:
-            raise MeasureError(f"range pin reading of the {match[1]} run is printed twice")
-        found[match[1]] = _number(line, "range pin reading")
+    found = _readings(text, _PIN, "range pin reading of the run", _name_key)
     for name in runs:
         if name not in found:
             raise MeasureError(f"no range pin reading of the {name} run")
@@ -416,13 +417,7 @@ def saved(dac_range):
 
 def read_loaded(text):
     """{name: value} of the full-scale operating point on the load."""
-    found = {}
-    for line in text.splitlines():
-        match = _LOADED.match(line)
-        if match:
-            if match[1] in found:
-                raise MeasureError(f"loaded_{match[1]} is printed twice")
-            found[match[1]] = _number(line, "full-scale reading")
+    found = _readings(text, _LOADED, "full-scale reading on the load", _name_key)
     names = ["current", "vout", "pin_current", "vsd1_diode", "vsd2_diode", "vsd1_array", "vsd2_array"]
     missing = [name for name in names if name not in found]
     if missing:
