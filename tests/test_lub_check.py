@@ -106,8 +106,9 @@ def test_make_target(planted, tmp_path):
     python, folder = planted
     if shutil.which("make") is None:
         pytest.fail("make is missing")
+    # the wide-metal half of the target is left out here, its own tests run both halves
     command = ["make", "-s", "-f", str(ROOT / "layout" / "rules.mk"), "rules",
-               f"LUB_PYTHON={python}", f"LUB_CHECK={CHECK}"]
+               f"LUB_PYTHON={python}", f"LUB_CHECK={CHECK}", "WIDE_METAL_PYTHON=true"]
 
     empty = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True)
     assert empty.returncode != 0 and "no GDS" in empty.stderr
