@@ -233,8 +233,8 @@ Local-field-potential range as built
      - Not yet covered; the pending row supply_sensitivity.
    * - The second rule check of the project's own, the spacing beside wide lines, is not built; an earlier review took the kit's deck alone for it.
      - moderate
-     - Open. A KLayout script of the project's own measures the spacing on Metal1, Metal2 to 5 and TopMetal2 on every drawn GDS, with tests on planted layouts on both sides of each limit, run by ``make rules``.
-     - Not yet covered; the pending row wide_metal_spacing.
+     - ``layout/wide_metal_check.py`` measures the space beside wide lines on Metal1, Metal2 to 5 and TopMetal2 (the kit's M1.e, M1.f, M2.e to M5.f and TM2.bR) on every drawn GDS, with width from the merged layer and the run as the projection of the facing edges where the line is wide. The kit's deck misses a notch between two wide parts of one polygon, which the script counts.
+     - ``make rules`` in CI; ``tests/test_wide_metal_check.py``; the pending row wide_metal_spacing.
    * - Benches that start the reference from exactly zero stop under mismatch: range_change at slow, sample 2, stopped with a time step too small at the bench reference's node rin.
      - moderate
      - function, lfp_function, powerup and range_change start the reference from the 1 pA floor of the reference-step benches (the reference-step floor note).
@@ -281,5 +281,5 @@ Plan for the range's repairs
      - Rows model_code_agreement and lfp_model_code_agreement; ``tests/test_blocks.py`` plants each failing case.
    * - The wide-metal tests must plant the array's own near-miss, Metal3 shields 0.25 um from 0.3 um drain stubs over runs of up to 9.9 um.
      - moderate
-     - Open, with the rule check above.
-     - Not yet covered; the pending row wide_metal_spacing.
+     - Planted layouts on both sides of every limit, among them the channel of the array: stubs 0.3 um tall and 0.6 to 9.9 um long, 0.25 um from shields 1.5 um and 12 um tall, and a stub of 10.005 um beside the 12 um shields that must fail the 0.6 um tier.
+     - ``tests/test_wide_metal_check.py``.

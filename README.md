@@ -121,7 +121,7 @@ Two commands do all the set-up on a fresh clone, given the tools of this machine
 | `make` | builds the decoder, leaf netlists, array netlist and array layout, and runs the whole circuit at typical (the function bench), printing its figures |
 | `make test` | builds, then runs the unit tests with pytest (installed from PyPI when missing) |
 | `make signoff` | the whole sign-off, `signoff run signoff/idac.toml` |
-| `make rules` | the project's own LU.b check on the drawn layout, `layout/lub_check.py` |
+| `make rules` | the project's own rule checks on the drawn layout, LU.b (`layout/lub_check.py`) and the spacing beside wide lines (`layout/wide_metal_check.py`) |
 | `make plot` | the array picture `doc/idac_array.png` from its GDS |
 | `make crossings` | the shortest benches of both ranges, the reference steps, the start in reset, both function benches and a 1 ms power-up at the crossings, outside CI |
 | `make linearity` | every transistor staircase of both ranges, nominal and ten mismatch samples at each corner, outside CI, with `LINEARITY_JOBS` side by side (default 8) |
@@ -141,6 +141,7 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 | `layout/idac_array.map` | the array map, typed out by `layout/gen_map.py`; the layout script and the netlist generator both read it |
 | `layout/idac_array.tcl` | Magic script that draws the unit once and the array from the map, with dummies, ties, shields and labelled ports |
 | `layout/lub_check.py` | the project's own LU.b substrate-tie distance check, with `layout/rules.mk` |
+| `layout/wide_metal_check.py` | the project's own check of the spacing beside wide lines on Metal1 to 5 and TopMetal2, with `layout/rules.mk` |
 | `spice/idac_array.spice` | the unit array as a netlist, typed out by `spice/gen_array.py` from the map; LVS compares the layout with it |
 | `spice/idac_core.spice` | hand-written core: array, diode closure, bias and 19 steering cells |
 | `spice/idac_top.spice` | hand-written top: core with decoder and code register, and the estimated loads of the on lines |
