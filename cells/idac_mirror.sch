@@ -11,10 +11,13 @@ C {ipin.sym} -620 -210 0 0 {name=p4 lab=lfp}
 C {iopin.sym} -600 -180 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 -150 0 0 {name=p6 lab=vss}
 T {always-on output switch
-replica closes the diode} -120 110 0 0 0.3 0.3 {}
+replica closes the diode,
+half the switch's width: its
+gate tunnels from the diode
+by vdd, 25.5 times at iout} -120 110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=xmsr
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
