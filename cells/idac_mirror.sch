@@ -11,10 +11,11 @@ C {ipin.sym} -620 -210 0 0 {name=p4 lab=lfp}
 C {iopin.sym} -600 -180 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 -150 0 0 {name=p6 lab=vss}
 T {always-on output switch
-replica closes the diode,
-half the switch's width: its
-gate tunnels from the diode
-by vdd, 25.5 times at iout} -120 110 0 0 0.3 0.3 {}
+replica closes the diode.
+Half the switch's width, since
+its gate tunnels from the diode
+by vdd. Body on its source, so
+cellm follows vdd at slow} -120 110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=xmsr
 l=0.13u
 w=1u
@@ -30,7 +31,7 @@ C {lab_pin.sym} 20 60 0 1 {name=l2 lab=vbp}
 N -20 0 -60 0 {}
 C {lab_pin.sym} -60 0 0 0 {name=l3 lab=vss}
 N 20 0 60 0 {}
-C {lab_pin.sym} 60 0 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} 60 0 0 1 {name=l4 lab=cellm}
 T {off replica of the dump switch,
 gate on vdd: its source sits
 at the diode level, where a
