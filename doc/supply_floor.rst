@@ -29,10 +29,42 @@ The cause was found by hand runs at fast with the schematic array (ngspice ``.ac
 
 At typical the mirror's share was 1.16 of 4.46 nA/V, and at slow 0.20 of 2.57 nA/V. The same runs showed that the gate of ``xmsr`` on vss also adds capacitance from the diode side to vss, which reaches iout at the same gain at 10 kHz.
 
+A second failure showed at slow once the redrawn array's first extraction was simulated (``signoff sim signoff/idac.toml supply --corner slow`` on that drawing): 168 nA/V at 10 kHz in the action-potential range, against 40 nA/V at typical and 24 nA/V in the LFP range at slow. ``cellm`` moved only 0.50 V per volt of supply there. At slow vdd is 1.08 V and the diode's level about 0.6 V, so the replica, with its gate on vss and its body on vdd, is barely on, and its drop (36 mV at 1 uA) falls steeply as its source rises. Capacitance from ``cellm`` to vdd, harmless while ``cellm`` follows vdd, then carries half the supply's swing into the diode. The same hand runs with 250 fF added from ``cellm`` to vdd in the schematic core gave at 10 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - ``cellm`` per volt of vdd, slow
+     - slow (nA/V)
+     - fast (nA/V)
+   * - 2 um, body on vdd
+     - 0.50
+     - 168
+     - 35.6
+   * - 1 um, body on vdd
+     - 0.38
+     - 225
+     - 31.9
+   * - 4 um, body on vdd
+     - 0.65
+     - 103
+     - 42.2
+   * - 2 um, body on its source
+     - 0.83
+     - 25.3
+     - 36.1
+   * - 1 um, body on its source
+     - 0.70
+     - 85.4
+     - 32.5
+
+A wider replica holds ``cellm`` better at slow but leaks more at fast (14.5 nA/V real part at 1 kHz at 4 um). With its body on its source the replica loses the body effect of about 0.5 V, so it conducts far more at the same gate drive. With 150 fF from ``cellm`` to vdd, the 1 um replica with its body on its source gives 5.9, 7.0 and 4.9 nA/V at 1 kHz and 37, 33 and 31 nA/V at 10 kHz at slow, fast and typical.
+
 Fix
 ---
 
-``xmsr`` is drawn 1 um wide instead of the steering switch's 2 um, at the same 0.13 um length, which halves its gate area. The diode's extra drop across it is 2.5 mV at fast and 58 mV instead of 36 mV at slow, where the diode's cascode keeps 0.24 V of source-drain voltage. A width of 0.5 um was also run and rejected, because the diode's cascode then lost enough headroom at slow that the low-frequency response changed sign. With the 1 um replica, the same bench (schematic array) gives:
+``xmsr`` is drawn 1 um wide instead of the steering switch's 2 um, at the same 0.13 um length, which halves its gate area, and its body is tied to its source, ``cellm``, in a well of its own. A width of 0.5 um was also run and rejected, because the diode's cascode then lost enough headroom at slow that the low-frequency response changed sign. The drawn array must keep ``cellm``'s capacitance to vdd near 150 fF or below, since at slow ``cellm`` still moves only 0.70 V per volt of supply. The diode's cascode keeps 0.27 V of source-drain voltage at slow (``headroom`` bench, extracted array). With the schematic array, the supply bench (``signoff sim signoff/idac.toml supply --corner typical,slow,fast --schematic``) gives:
 
 .. list-table::
    :header-rows: 1
@@ -42,16 +74,16 @@ Fix
      - 1 kHz (nA/V)
      - 10 kHz (nA/V)
    * - typical
-     - 3.42
-     - 4.69
-     - 33.6
+     - 3.41
+     - 4.72
+     - 34.0
    * - slow
-     - 1.04
-     - 2.52
-     - 24.3
+     - 4.19
+     - 5.35
+     - 34.6
    * - fast
-     - 6.74
-     - 7.41
-     - 33.1
+     - 6.89
+     - 7.55
+     - 33.2
 
-These are action-potential figures; the LFP range gives 6.39 nA/V at 1 kHz at fast. The compliance bench at slow gives 0.0078 LSB (0.0073 before), the settling bench 0.065 us at typical and the reference step 1.125 at typical, with the extracted array (``signoff sim``, one corner each).
+These are action-potential figures; the LFP range gives 6.41 nA/V at 1 kHz at fast. The compliance bench at slow gives 0.0080 LSB (0.0073 before), with the extracted array.
