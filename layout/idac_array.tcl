@@ -121,7 +121,7 @@ lassign [device_size $unit_netlist xm2] w2 l2
 # meets its own bias track; no vias inside, so metal2 stays free for routing
 load idac_unit -silent
 box values 0 0 0 0
-magic::gencell sg13g2::sg13_lv_pmos m1 w $w1 l $l1 nf 1 m 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+magic::gencell sg13g2::sg13_lv_pmos m1 w $w1 l $l1 nf 1 m 1 topc 1 botc 0 polycov 20 viasrc 0 viadrn 0 viagate 0
 set source_cell [cellname list children idac_unit]
 select cell m1
 delete
@@ -139,21 +139,23 @@ foreach {name cell} [list source $source_cell cascode $cascode_cell] {
     }
 }
 
-# unit pitch: the lines cell0 to cell18 take slots 0 to 18, cellm slot 20 and
-# celll slot 22, each between two vdd shield tracks
-set track_pitch 0.5
+# unit pitch: cell0 to cell18 take slots 0 to 18, then vss, vdd, cellm, vdd, celll,
+# vdd and vss, so no cell line runs beside a vdd track and cellm and celll run between
+# vdd tracks, apart from each other. 26 slots fit the 12.6 um unit only on a 0.48 um pitch.
+set track_pitch 0.48
 set track_width 0.24
-set tracks 24
-set mirror_slot 20
-set lfp_slot 22
-set shield_slots {19 21 23}
+set tracks 26
+set mirror_slot 21
+set lfp_slot 23
+set vss_slots {19 25}
+set vdd_slots {20 22 24}
 set bus_pitch 0.6
 set rail 0.3
 set device_gap 0.6
 set source_width [expr {[lindex $shape(source,pdiff) 2] - [lindex $shape(source,pdiff) 0]}]
 set cascode_width [expr {[lindex $shape(cascode,pdiff) 2] - [lindex $shape(cascode,pdiff) 0]}]
 set content [expr {$source_width + $device_gap + $cascode_width}]
-set unit_width [snap_up [expr {max($content + 1.6, $tracks * $track_pitch + 0.6)}] 0.05]
+set unit_width [snap_up [expr {max($content + 1.6, $tracks * $track_pitch + 0.12)}] 0.05]
 
 # placement of both devices in the unit: channels on one centre line, as low as
 # the cascode's gate contact (0.3 um above the rail) and the source's diffusion allow
@@ -183,37 +185,69 @@ set cascode_gate_x [centre_x $at(cascode,polycont)]
 set top [expr {max([lindex $at(source,pdiff) 3], [lindex $at(cascode,pdiff) 3])}]
 set unit_height [snap_up [expr {max($top + 0.45, $source_gate_y + 0.15 + 0.4)}] 0.05]
 
-# the output stub runs between the two bias tracks, on the cascode's drain or
-# on a metal1 extension of it above a narrow cascode
+# vbp runs along the top edge of the row, clear of the cascode's drain, and reaches
+# the source's gate contact through a metal1 riser; vcas stays on the cascode's gate contact
+set vbp_via_y [snap [expr {$unit_height - 0.33}]]
+set vbp_track_y [snap [expr {$vbp_via_y + 0.3}]]
+
+# spacing beside a wide plane: 0.24 um, and 0.6 um where a plane runs beside a
+# line for 10 um or more
+set gap 0.24
+set long_gap 0.6
+set pad_half 0.25
+set shield_gap 0.25
+set stub_clear [expr {0.15 + $shield_gap}]
+set notch_half [expr {0.15 + $gap}]
+set strip_half 0.35
+set strip_clear [expr {$strip_half + $gap}]
+set landing_half 0.25
+set pad_clear 0.5
+set landing_clear [expr {$landing_half + $gap}]
+
+# metal2 vdd shield band between the bias tracks, over n1, the source's gate and the
+# top of the cascode's drain
+set shield_low [expr {$cascode_gate_y + 0.15 + $shield_gap}]
+set shield_high [expr {$vbp_track_y - 0.15 - $shield_gap}]
+
+# The output stub runs along the middle of the band, so the holes of the metal3
+# plane around the stubs lie over the band on both sides and no edge of vbp sees
+# the vss strip or the vss plane through them. It lands on the cascode's drain or
+# on a metal1 extension of it above a narrow cascode.
 lassign $at(cascode,pdiffc) cx0 cy0 cx1 cy1
 set stub_low [expr {max($cascode_gate_y + 0.51, $cy0 + 0.15)}]
 set stub_high [expr {$source_gate_y - 0.51}]
 if {$stub_high < $stub_low - 1e-6} {fail "no room for the output stub between the bias tracks"}
-set stub_y [snap [expr {min(($stub_low + $stub_high) / 2.0, max($stub_low, ($cy0 + $cy1) / 2.0))}]]
+set stub_y [snap [expr {min(max(($shield_low + $shield_high) / 2.0, $stub_low), $stub_high)}]]
 set drain_x [snap [expr {$cx1 - 0.08}]]
+if {$shield_high < $stub_y + $stub_clear + 0.5} {fail "no room for the metal2 shield between the bias tracks"}
 
-# vdd shields: metal3 over the whole row but for a channel that takes the stubs,
-# and metal2 between the bias tracks under that channel. The 0.25 um gaps keep
-# the wide-metal spacing (0.24 um) of a shield that runs alongside.
-set shield_gap 0.25
-set pad_half 0.25
-set channel_low [expr {$stub_y - 0.15 - $shield_gap}]
-set channel_high [expr {$stub_y + 0.15 + $shield_gap}]
-set under_low [expr {$cascode_gate_y + 0.15 + $shield_gap}]
-set under_high [expr {$source_gate_y - 0.15 - $shield_gap}]
-if {$under_high < $under_low + 0.2} {fail "no room for the metal2 shield between the bias tracks"}
-
-# the metal2 shield's via1 lands on the source's rail strap with a metal1 endcap
-set shield_via_low [expr {max($under_low + 0.1, 0.2 + 0.15)}]
-set shield_via_high [expr {min($under_high - 0.1, [lindex $at(source,pdiffc) 3] - 0.15)}]
+# every piece of the shield meets the metal3 plane through a via2 above the vss
+# strip, and the rail through a via1 on the source's rail strap where no mirror or
+# LFP stub passes over from the column to the left
+set shield_via_low [expr {max($shield_low + 0.1, 0.35)}]
+set shield_via_high [expr {min($shield_high - 0.1, [lindex $at(source,pdiffc) 3] - 0.15)}]
 if {$shield_via_high < $shield_via_low} {fail "no room for the metal2 shield's via on the source"}
 set shield_via_y [snap [expr {($shield_via_low + $shield_via_high) / 2.0}]]
+set shield_up_y [snap_up [expr {$stub_y + $strip_clear + 0.15}] 0.005]
+if {$shield_up_y > $shield_high - 0.15} {fail "no room for the metal2 shield's via to the vdd plane"}
 
-# the mirror's track lies 0.42 um right of the drain, the LFP line's two slots
-# further, and every other line's track left of the drain, so no stub of cell0 to
-# cell18 passes under cellm or celll and no via2 meets a via3. On a narrow unit
-# the first tracks of a column lie over the column to its left.
-set first_track [snap [expr {$drain_x + 0.42 - $mirror_slot * $track_pitch}]]
+# ties between the planes, half a row away from the stubs
+set tie_y [snap [expr {$stub_y + $unit_height / 2.0}]]
+
+# cell18's track lies just left of the drain, so every stub of cell0 to cell18 runs
+# left from the drain and the mirror's and LFP line's run right. On a narrow unit the
+# first tracks of a column lie over the column to its left.
+set first_track [snap [expr {$drain_x - 0.1 - 18 * $track_pitch}]]
+
+proc slot_x {slot} {
+    global first_track track_pitch
+    expr {$first_track + $slot * $track_pitch}
+}
+
+# metal4 under cellm and celll, with the vss plane a long gap away on both sides
+set zone_left [expr {[slot_x 20] - 0.15}]
+set zone_right [expr {[slot_x $lfp_slot] + 0.35}]
+set plane_end [expr {$zone_left - $long_gap}]
 
 puts "idac_array.tcl: source w $w1 l $l1, cascode w $w2 l $l2, unit $unit_width x $unit_height um"
 
@@ -252,6 +286,7 @@ if {$stub_y + 0.15 > $cy1} {
     rect metal1 [expr {$cx1 - 0.21}] [expr {$cy1 - 0.1}] [expr {$cx1 + 0.05}] [expr {$stub_y + 0.15}]
 }
 
+
 # array
 set columns [llength [lindex $rows 0]]
 set row_count [llength $rows]
@@ -260,16 +295,53 @@ set height [expr {$row_count * $unit_height}]
 set well_margin 0.6
 set ring_gap 1.2
 set ring_width 0.4
-set strap_x(vdd) -3.0
-set strap_x(vbp) -3.9
-set strap_x(vcas) -4.8
+
+# bias straps over the dummy column, 8 um or more inside the well, so no bias track or
+# strap reaches the substrate within the extraction's 8 um side halo
+set strap_x(vcas) 6.6
+set strap_x(vbp) 7.5
+set strap_low [expr {$unit_height + $cascode_gate_y - 0.15}]
+set strap_high [expr {($row_count - 2) * $unit_height + $vbp_track_y + 0.15}]
+set track_right [expr {($columns - 1) * $unit_width}]
 set bus_y [expr {$height + $well_margin + $ring_gap + $ring_width + 1.15}]
 set mirror_bus_y [expr {-$well_margin - $ring_gap - $ring_width - 1.15}]
 set lfp_bus_y [expr {$mirror_bus_y - $bus_pitch}]
 
+# extents of the planes
+set first_column_x $unit_width
+set last_column_x [expr {($columns - 2) * $unit_width}]
+set plane_left [expr {$first_column_x + [slot_x 0] - 0.7}]
+set plane_right [expr {$last_column_x + [slot_x 25] + 0.6}]
+set plane_top [expr {$bus_y - 0.15 - $long_gap}]
+set plate_top [expr {-$long_gap}]
+set bus_left [expr {$first_column_x + [slot_x $mirror_slot] - 0.15}]
+set bus_right [expr {$last_column_x + [slot_x $lfp_slot] + 0.15}]
+set bus_hole_low [expr {$lfp_bus_y - 0.15 - $long_gap}]
+set bus_hole_high [expr {$mirror_bus_y + 0.15 + $long_gap}]
+set plate_bottom [expr {$bus_hole_low - 0.6}]
+set plate_tie_y [expr {($plate_top + $bus_hole_high) / 2.0}]
+
+proc clear {layer x0 y0 x1 y1} {
+    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    erase $layer
+}
+
+proc track {layer x y0 y1} {
+    global track_width
+    rect $layer [expr {$x - $track_width / 2.0}] $y0 [expr {$x + $track_width / 2.0}] $y1
+}
+
+# horizontal extent of a cell line's stub on metal4, at least 0.6 um for the minimum area
+proc jog_extent {track_x} {
+    global drain_x
+    set x0 [expr {min($drain_x, $track_x) - 0.15}]
+    set x1 [expr {max($drain_x, $track_x, $x0 + 0.45) + 0.15}]
+    list $x0 $x1
+}
+
 load idac_array -silent
 
-# units per the map, with their own wiring
+# units per the map
 for {set row 0} {$row < $row_count} {incr row} {
     set y [expr {($row_count - 1 - $row) * $unit_height}]
     for {set column 0} {$column < $columns} {incr column} {
@@ -277,25 +349,113 @@ for {set row 0} {$row < $row_count} {incr row} {
         box values [snap $x] [snap $y] [snap $x] [snap $y]
         getcell idac_unit
         identify unit_${row}_$column
-        set line [line_index [lindex $rows $row $column]]
-        if {$line >= 0} {
-            via via1 [expr {$x + $source_gate_x}] [expr {$y + $source_gate_y}] metal1
-            via via1 [expr {$x + $cascode_gate_x}] [expr {$y + $cascode_gate_y}] metal1
-            set slot $line
-            if {$line == 19} {set slot $mirror_slot}
-            if {$line == 20} {set slot $lfp_slot}
-            set track_x [expr {$x + $first_track + $slot * $track_pitch}]
-            # drain up to the metal3 stub in the shield's channel, then up to the line
-            via via1 [expr {$x + $drain_x}] [expr {$y + $stub_y}] metal1
-            rect metal2 [expr {$x + $drain_x - $pad_half}] [expr {$y + $stub_y - 0.15}] \
-                [expr {$x + $drain_x + $pad_half}] [expr {$y + $stub_y + 0.15}]
-            via via2 [expr {$x + $drain_x}] [expr {$y + $stub_y}]
-            # at least 0.6 um long for the metal3 minimum area
-            set stub_x0 [expr {min($x + $drain_x, $track_x) - 0.15}]
-            set stub_x1 [expr {max($x + $drain_x, $track_x, $stub_x0 + 0.45) + 0.15}]
-            rect metal3 $stub_x0 [expr {$y + $stub_y - 0.15}] $stub_x1 [expr {$y + $stub_y + 0.15}]
-            via via3 $track_x [expr {$y + $stub_y}]
+        set slot [line_index [lindex $rows $row $column]]
+        if {$slot == 19} {set slot $mirror_slot}
+        if {$slot == 20} {set slot $lfp_slot}
+        set unit_slot($row,$column) $slot
+    }
+}
+
+# Each line runs only in the columns that hold its units and only as far as its
+# farthest unit: cell0 to cell18 down from their buses above the array to their
+# lowest unit, cellm and celll up from theirs below it to their topmost unit.
+# A line's capacitance slows its settling and, on cellm, carries the supply into the diode.
+for {set slot 0} {$slot < $tracks} {incr slot} {
+    set first_column($slot) -1
+    set last_column($slot) -1
+}
+for {set column 0} {$column < $columns} {incr column} {
+    for {set slot 0} {$slot < $tracks} {incr slot} {set reach($column,$slot) -1}
+    for {set row 0} {$row < $row_count} {incr row} {
+        set slot $unit_slot($row,$column)
+        if {$slot < 0} continue
+        set y [expr {($row_count - 1 - $row) * $unit_height}]
+        if {$slot < 19} {
+            set end [expr {$y + $stub_y - 0.15}]
+            if {$reach($column,$slot) < 0 || $end < $reach($column,$slot)} {set reach($column,$slot) $end}
         } else {
+            set end [expr {$y + $stub_y + $landing_half}]
+            if {$end > $reach($column,$slot)} {set reach($column,$slot) $end}
+        }
+        if {$first_column($slot) < 0} {set first_column($slot) $column}
+        if {$column < $first_column($slot)} {set first_column($slot) $column}
+        if {$column > $last_column($slot)} {set last_column($slot) $column}
+    }
+    set zone_top($column) [expr {max($reach($column,$mirror_slot), $reach($column,$lfp_slot)) + 0.6}]
+}
+
+# Metals are painted first, then the holes cut, then the wiring and every via, since
+# an erase would also take the metal of a via already in place.
+
+# bias tracks over the rows of live units, and the metal2 shield band of every row
+for {set row 0} {$row < $row_count} {incr row} {
+    set y [expr {$row * $unit_height}]
+    if {$row > 0 && $row < $row_count - 1} {
+        rect metal2 [expr {$strap_x(vbp) - 0.15}] [expr {$y + $vbp_track_y - 0.15}] $track_right [expr {$y + $vbp_track_y + 0.15}]
+        rect metal2 [expr {$strap_x(vcas) - 0.15}] [expr {$y + $cascode_gate_y - 0.15}] $track_right [expr {$y + $cascode_gate_y + 0.15}]
+    }
+    rect metal2 0 [expr {$y + $shield_low}] $width [expr {$y + $shield_high}]
+}
+
+# vdd plane on metal3 over the bias tracks and under the mirror and LFP buses, with a slot for the straps
+rect metal3 -$well_margin $plate_bottom [expr {$width + $well_margin}] [expr {$height + $well_margin}]
+clear metal3 [expr {$strap_x(vcas) - 0.15 - $long_gap}] [expr {$strap_low - $long_gap}] \
+    [expr {$strap_x(vbp) + 0.15 + $long_gap}] [expr {$strap_high + $long_gap}]
+
+# vss plane on metal4 under the cell lines, with vdd under cellm and celll and under their buses
+rect metal4 $plane_left 0 $plane_right $plane_top
+for {set column 1} {$column < $columns - 1} {incr column} {
+    if {$zone_top($column) < 0} continue
+    set x [expr {$column * $unit_width}]
+    clear metal4 [expr {$x + $zone_left - $long_gap}] -0.1 [expr {$x + $zone_right + $long_gap}] [expr {$zone_top($column) + $long_gap}]
+    rect metal4 [expr {$x + $zone_left}] $plate_top [expr {$x + $zone_right}] $zone_top($column)
+}
+rect metal4 [expr {$bus_left - $long_gap - 0.6}] $plate_bottom [expr {$bus_right + $long_gap + 0.6}] $plate_top
+clear metal4 [expr {$bus_left - $long_gap}] $bus_hole_low [expr {$bus_right + $long_gap}] $bus_hole_high
+
+# holes: the shield band at every drain, and around each live unit's stubs and vias
+for {set row 0} {$row < $row_count} {incr row} {
+    set y [expr {($row_count - 1 - $row) * $unit_height}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $unit_width}]
+        set slot $unit_slot($row,$column)
+        if {$slot < 0} continue
+        clear metal2 [expr {$x + $drain_x - $pad_half - $pad_clear}] [expr {$y + $shield_low}] \
+            [expr {$x + $drain_x + $pad_half + $pad_clear}] [expr {$y + $stub_y + 0.15 + $pad_clear}]
+        clear metal2 [expr {$x + $source_gate_x - 0.15 - $shield_gap}] [expr {$y + $vbp_via_y - 0.15 - $shield_gap}] \
+            [expr {$x + $source_gate_x + 0.15 + $shield_gap}] [expr {$y + $shield_high}]
+        set track_x [slot_x $slot]
+        if {$slot < 19} {
+            # cell line: a channel in the vss plane for the stub, a vss strip under it
+            lassign [jog_extent $track_x] jog_x0 jog_x1
+            set strip_x0 [expr {$jog_x0 - $gap - 0.3}]
+            clear metal4 [expr {$x + $jog_x0 - $gap}] [expr {$y + $stub_y - $notch_half}] \
+                [expr {$x + max($plane_end, $jog_x1 + $gap)}] [expr {$y + $stub_y + $notch_half}]
+            clear metal3 [expr {$x + $strip_x0 - $gap}] [expr {$y + $stub_y - $strip_clear}] \
+                [expr {$x + $drain_x + $pad_half + $pad_clear}] [expr {$y + $stub_y + $strip_clear}]
+        } else {
+            # mirror or LFP line: a channel in the shield band, landings in the vdd planes
+            clear metal2 [expr {$x + $drain_x - $pad_half - $shield_gap}] [expr {$y + $shield_low}] \
+                [expr {$x + $track_x + 0.15 + $shield_gap}] [expr {$y + $stub_y + $stub_clear}]
+            clear metal3 [expr {$x + $track_x - 0.15 - $gap}] [expr {$y + $stub_y - $landing_clear}] \
+                [expr {$x + $track_x + 0.15 + $gap}] [expr {$y + $stub_y + $landing_clear}]
+            if {$slot == $mirror_slot} {
+                set notch [list [expr {$x + $zone_left}] [expr {$x + $track_x + 0.15 + $gap}]]
+            } else {
+                set notch [list [expr {$x + $track_x - 0.15 - $gap}] [expr {$x + $zone_right}]]
+            }
+            clear metal4 [lindex $notch 0] [expr {$y + $stub_y - $landing_clear}] [lindex $notch 1] [expr {$y + $stub_y + $landing_clear}]
+        }
+    }
+}
+
+# unit wiring
+for {set row 0} {$row < $row_count} {incr row} {
+    set y [expr {($row_count - 1 - $row) * $unit_height}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $unit_width}]
+        set slot $unit_slot($row,$column)
+        if {$slot < 0} {
             # dummy: both gates and the output on vdd
             rect metal1 [expr {$x + $sx0 - 0.05}] [expr {$y + $sy1 - 0.1}] \
                 [expr {$x + [lindex $at(source,polycont) 0] + 0.3}] [expr {$y + [lindex $at(source,polycont) 3]}]
@@ -303,38 +463,43 @@ for {set row 0} {$row < $row_count} {incr row} {
                 [expr {$x + $cascode_gate_x + 0.15}] [expr {$y + [lindex $at(cascode,polycont) 1] + 0.05}]
             rect metal1 [expr {$x + [lindex $at(cascode,polycont) 2] - 0.3}] [expr {$y + [lindex $at(cascode,polycont) 1]}] \
                 [expr {$x + $cx1 + 0.05}] [expr {$y + $cy0 + 0.1}]
+            continue
+        }
+
+        # vbp riser from the gate contact to the track
+        rect metal1 [expr {$x + $source_gate_x - 0.15}] [expr {$y + $source_gate_y}] \
+            [expr {$x + $source_gate_x + 0.15}] [expr {$y + $vbp_via_y + 0.15}]
+        rect metal2 [expr {$x + $source_gate_x - 0.15}] [expr {$y + $vbp_via_y - 0.15}] \
+            [expr {$x + $source_gate_x + 0.15}] [expr {$y + $vbp_track_y}]
+
+        set track_x [slot_x $slot]
+        set stub_y0 [expr {$y + $stub_y - 0.15}]
+        set stub_y1 [expr {$y + $stub_y + 0.15}]
+        if {$slot < 19} {
+            # drain up through metal2 and metal3 pads, then left on metal4 to the line
+            lassign [jog_extent $track_x] jog_x0 jog_x1
+            rect metal2 [expr {$x + $drain_x - $pad_half}] $stub_y0 [expr {$x + $drain_x + $pad_half}] $stub_y1
+            rect metal3 [expr {$x + $drain_x - $pad_half}] $stub_y0 [expr {$x + $drain_x + $pad_half}] $stub_y1
+            rect metal4 [expr {$x + $jog_x0}] $stub_y0 [expr {$x + $jog_x1}] $stub_y1
+            rect metal3 [expr {$x + $jog_x0 - $gap - 0.3}] [expr {$y + $stub_y - $strip_half}] \
+                [expr {$x + $drain_x - $pad_half - $gap}] [expr {$y + $stub_y + $strip_half}]
+        } else {
+            # drain right on metal2 under the vdd plane, then up through landings to the line
+            rect metal2 [expr {$x + $drain_x - $pad_half}] $stub_y0 [expr {$x + $track_x + 0.15}] $stub_y1
+            foreach layer {metal3 metal4} {
+                rect $layer [expr {$x + $track_x - 0.15}] [expr {$y + $stub_y - $landing_half}] \
+                    [expr {$x + $track_x + 0.15}] [expr {$y + $stub_y + $landing_half}]
+            }
         }
     }
-
-    # bias tracks and the rail's tap to the vdd strap
-    rect metal2 [expr {$strap_x(vbp) - 0.15}] [expr {$y + $source_gate_y - 0.15}] $width [expr {$y + $source_gate_y + 0.15}]
-    rect metal2 [expr {$strap_x(vcas) - 0.15}] [expr {$y + $cascode_gate_y - 0.15}] $width [expr {$y + $cascode_gate_y + 0.15}]
-    via via2 $strap_x(vbp) [expr {$y + $source_gate_y}]
-    via via2 $strap_x(vcas) [expr {$y + $cascode_gate_y}]
-    rect metal1 -0.5 $y 0 [expr {$y + $rail}]
-    via via1 -0.35 [expr {$y + $rail / 2.0}]
-    rect metal2 [expr {$strap_x(vdd) - 0.15}] $y -0.2 [expr {$y + $rail}]
-    via via2 $strap_x(vdd) [expr {$y + $rail / 2.0}]
-
-    # metal2 shield of the row, one piece from drain pad to drain pad, each tied to a source
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $unit_width}]
-        set x0 [expr {$column == 0 ? 0 : $x - $unit_width + $drain_x + $pad_half + $shield_gap}]
-        rect metal2 $x0 [expr {$y + $under_low}] [expr {$x + $drain_x - $pad_half - $shield_gap}] [expr {$y + $under_high}]
-        via via1 [expr {$x + $sx0 + 0.08}] [expr {$y + $shield_via_y}]
-    }
-
-    # metal3 shield of the row, joined to the vdd strap
-    rect metal3 [expr {$strap_x(vdd) - 0.15}] $y $width [expr {$y + $channel_low}]
-    rect metal3 [expr {$strap_x(vdd) - 0.15}] [expr {$y + $channel_high}] $width [expr {$y + $unit_height}]
 }
 
-# n-well over the whole array
+# n-well over the array
 rect nwell -$well_margin -$well_margin [expr {$width + $well_margin}] [expr {$height + $well_margin}]
 
 # substrate ring
 set ring_x0 [expr {-$well_margin - $ring_gap - $ring_width}]
-set ring_y0 $ring_x0
+set ring_y0 [expr {-$well_margin - $ring_gap - $ring_width}]
 set ring_x1 [expr {$width + $well_margin + $ring_gap + $ring_width}]
 set ring_y1 [expr {$height + $well_margin + $ring_gap + $ring_width}]
 set inset [expr {($ring_width - 0.16) / 2.0}]
@@ -348,51 +513,124 @@ foreach {x0 y0 x1 y1} [list \
     rect psc [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
 }
 
-# supply and bias straps
-foreach net {vdd vbp vcas} {
-    rect metal3 [expr {$strap_x($net) - 0.15}] 0 [expr {$strap_x($net) + 0.15}] $height
+# bias straps
+foreach net {vbp vcas} {
+    rect metal3 [expr {$strap_x($net) - 0.15}] $strap_low [expr {$strap_x($net) + 0.15}] $strap_high
 }
 
-# cell0 to cell18 over every inner column, joined by one bus each above the array
-proc track {layer x y0 y1} {
-    global track_width
-    rect $layer [expr {$x - $track_width / 2.0}] $y0 [expr {$x + $track_width / 2.0}] $y1
-}
-set bus_top [expr {$bus_y + 18 * $bus_pitch + 0.15}]
-for {set line 0} {$line < 19} {incr line} {
-    set y [expr {$bus_y + $line * $bus_pitch}]
-    set left [expr {$unit_width + $first_track + $line * $track_pitch}]
-    set right [expr {($columns - 2) * $unit_width + $first_track + $line * $track_pitch}]
-    rect metal5 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
-    for {set column 1} {$column < $columns - 1} {incr column} {
-        set x [expr {$column * $unit_width + $first_track + $line * $track_pitch}]
-        track metal4 $x $unit_height $bus_top
-        via via4 $x $y
-    }
-}
-
-# cellm and celll run down to their own buses below the array, so that they
-# cross no other line's bus, and between vdd tracks tied to the metal3 shield in
-# every row. The celll tracks pass under the cellm bus, which is harmless because
-# the two lines meet at the diode in the LFP range and celll is idle otherwise.
-foreach {slot y} [list $mirror_slot $mirror_bus_y $lfp_slot $lfp_bus_y] {
-    set left [expr {$unit_width + $first_track + $slot * $track_pitch}]
-    set right [expr {($columns - 2) * $unit_width + $first_track + $slot * $track_pitch}]
-    rect metal5 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
-    for {set column 1} {$column < $columns - 1} {incr column} {
-        set x [expr {$column * $unit_width + $first_track + $slot * $track_pitch}]
-        track metal4 $x [expr {$y - 0.15}] [expr {$height - $unit_height}]
-        via via4 $x $y
-    }
-}
+# metal5 tracks over every inner column: the cell lines up to their buses above the
+# array, cellm and celll down to theirs below it, vss and vdd tracks beside them
 for {set column 1} {$column < $columns - 1} {incr column} {
-    foreach slot $shield_slots {
-        set x [expr {$column * $unit_width + $first_track + $slot * $track_pitch}]
-        track metal4 $x 0 $height
-        for {set row 0} {$row < $row_count} {incr row} {
-            via via3 $x [expr {$row * $unit_height + ($channel_high + $unit_height) / 2.0}]
+    set x [expr {$column * $unit_width}]
+    for {set slot 0} {$slot < 19} {incr slot} {
+        if {$reach($column,$slot) < 0} continue
+        track metal5 [expr {$x + [slot_x $slot]}] $reach($column,$slot) [expr {$bus_y + $slot * $bus_pitch + 0.15}]
+    }
+    foreach slot $vss_slots {
+        track metal5 [expr {$x + [slot_x $slot]}] $unit_height [expr {$plane_top - 0.3}]
+    }
+    foreach {slot bus} [list $mirror_slot $mirror_bus_y $lfp_slot $lfp_bus_y] {
+        if {$reach($column,$slot) > 0} {
+            track metal5 [expr {$x + [slot_x $slot]}] [expr {$bus - 0.15}] $reach($column,$slot)
         }
     }
+    if {$zone_top($column) > 0} {
+        foreach slot $vdd_slots {
+            track metal5 [expr {$x + [slot_x $slot]}] [expr {$plate_tie_y - 0.3}] [expr {$zone_top($column) - 0.3}]
+            via via4 [expr {$x + [slot_x $slot]}] $plate_tie_y
+        }
+    }
+}
+
+# buses on metal4: cell0 to cell18 above the array, cellm and celll below it in the hole of the vdd plate
+proc bus_y_of {slot} {
+    global bus_y bus_pitch mirror_slot mirror_bus_y lfp_slot lfp_bus_y
+    if {$slot == $mirror_slot} {return $mirror_bus_y}
+    if {$slot == $lfp_slot} {return $lfp_bus_y}
+    expr {$bus_y + $slot * $bus_pitch}
+}
+for {set slot 0} {$slot < $tracks} {incr slot} {
+    if {$first_column($slot) < 0} continue
+    set y [bus_y_of $slot]
+    set x0 [expr {$first_column($slot) * $unit_width + [slot_x $slot] - 0.15}]
+    set x1 [expr {max($last_column($slot) * $unit_width + [slot_x $slot] + 0.15, $x0 + 0.6)}]
+    rect metal4 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+}
+
+# vias of the units
+for {set row 0} {$row < $row_count} {incr row} {
+    set y [expr {($row_count - 1 - $row) * $unit_height}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $unit_width}]
+        if {$column == 0 || $unit_slot($row,[expr {$column - 1}]) < 19} {
+            via via1 [expr {$x + $sx0 + 0.08}] [expr {$y + $shield_via_y}]
+        }
+        via via2 [expr {$x + $sx0 + 0.08}] [expr {$y + $shield_up_y}]
+        set slot $unit_slot($row,$column)
+        if {$slot < 0} continue
+        via via1 [expr {$x + $source_gate_x}] [expr {$y + $vbp_via_y}] metal1
+        via via1 [expr {$x + $cascode_gate_x}] [expr {$y + $cascode_gate_y}] metal1
+        via via1 [expr {$x + $drain_x}] [expr {$y + $stub_y}] metal1
+        set track_x [slot_x $slot]
+        if {$slot < 19} {
+            lassign [jog_extent $track_x] jog_x0 jog_x1
+            via via2 [expr {$x + $drain_x}] [expr {$y + $stub_y}]
+            via via3 [expr {$x + $drain_x}] [expr {$y + $stub_y}]
+            via via4 [expr {$x + $track_x}] [expr {$y + $stub_y}]
+            # the vss strip meets the plane beyond the end of the channel
+            via via3 [expr {$x + $jog_x0 - $gap - 0.15}] [expr {$y + $stub_y}] {} metal4
+        } else {
+            foreach cut {via2 via3 via4} {
+                via $cut [expr {$x + $track_x}] [expr {$y + $stub_y}]
+            }
+        }
+    }
+}
+
+# ties of the planes and tracks in every row of the inner columns
+for {set column 1} {$column < $columns - 1} {incr column} {
+    set x [expr {$column * $unit_width}]
+    for {set row 0} {$row < $row_count} {incr row} {
+        set y [expr {$row * $unit_height + $tie_y}]
+        if {$y + 0.3 < $zone_top($column)} {
+            foreach slot {20 22} {
+                via via3 [expr {$x + [slot_x $slot]}] $y
+                via via4 [expr {$x + [slot_x $slot]}] $y
+            }
+        }
+        if {$y > $unit_height + 0.3 && ($zone_top($column) < 0 || $y > $zone_top($column) + 0.9)} {
+            foreach slot $vss_slots {
+                via via4 [expr {$x + [slot_x $slot]}] $y metal4
+            }
+        }
+    }
+}
+
+# bus vias
+for {set column 1} {$column < $columns - 1} {incr column} {
+    set x [expr {$column * $unit_width}]
+    for {set slot 0} {$slot < $tracks} {incr slot} {
+        if {$reach($column,$slot) < 0} continue
+        via via4 [expr {$x + [slot_x $slot]}] [bus_y_of $slot]
+    }
+}
+
+# bias straps to their tracks
+for {set row 1} {$row < $row_count - 1} {incr row} {
+    set y [expr {$row * $unit_height}]
+    via via2 $strap_x(vbp) [expr {$y + $vbp_track_y}]
+    via via2 $strap_x(vcas) [expr {$y + $cascode_gate_y}]
+}
+
+# the vss plane down to the substrate ring along the top
+set ring_tie_y [expr {$ring_y1 - $ring_width / 2.0}]
+for {set x [expr {$plane_left + 1.0}]} {$x < $plane_right - 1.0} {set x [expr {$x + 6.3}]} {
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$x - 0.25}] [expr {$ring_tie_y - 0.15}] [expr {$x + 0.25}] [expr {$ring_tie_y + 0.15}]
+    }
+    via via1 $x $ring_tie_y metal1
+    via via2 $x $ring_tie_y
+    via via3 $x $ring_tie_y {} metal4
 }
 
 # n1 of one mirror unit, one LFP line unit and one unit of segment 15, labelled
@@ -426,22 +664,21 @@ foreach name $names {
                 [expr {$ring_x0 + $ring_width - $inset}] [expr {$height / 2.0 + 0.2}]
         }
         cell* {
-            if {$name eq "cellm"} {
-                set x [expr {$unit_width + $first_track + $mirror_slot * $track_pitch}]
-                set y $mirror_bus_y
-            } elseif {$name eq "celll"} {
-                set x [expr {$unit_width + $first_track + $lfp_slot * $track_pitch}]
-                set y $lfp_bus_y
-            } else {
-                set line [string range $name 4 end]
-                set x [expr {$unit_width + $first_track + $line * $track_pitch}]
-                set y [expr {$bus_y + $line * $bus_pitch}]
+            switch -- $name {
+                cellm {set slot $mirror_slot}
+                celll {set slot $lfp_slot}
+                default {set slot [string range $name 4 end]}
             }
-            port_label $name $index metal5 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            set x [expr {$first_column($slot) * $unit_width + [slot_x $slot]}]
+            set y [bus_y_of $slot]
+            port_label $name $index metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+        vdd {
+            port_label vdd $index metal3 1.5 [expr {$height - 0.6}] 1.7 [expr {$height - 0.4}]
         }
         default {
-            port_label $name $index metal3 [expr {$strap_x($name) - 0.1}] [expr {$height - 0.6}] \
-                [expr {$strap_x($name) + 0.1}] [expr {$height - 0.4}]
+            port_label $name $index metal3 [expr {$strap_x($name) - 0.1}] [expr {$strap_high - 0.6}] \
+                [expr {$strap_x($name) + 0.1}] [expr {$strap_high - 0.4}]
         }
     }
     incr index
