@@ -182,13 +182,6 @@ foreach name {source cascode} {
 set source_gate_y [centre_y $at(source,polycont)]
 set source_gate_x [centre_x $at(source,polycont)]
 set cascode_gate_x [centre_x $at(cascode,polycont)]
-set top [expr {max([lindex $at(source,pdiff) 3], [lindex $at(cascode,pdiff) 3])}]
-set unit_height [snap_up [expr {max($top + 0.45, $source_gate_y + 0.15 + 0.4)}] 0.05]
-
-# vbp runs along the top edge of the row, clear of the cascode's drain, and reaches
-# the source's gate contact through a metal1 riser; vcas stays on the cascode's gate contact
-set vbp_via_y [snap [expr {$unit_height - 0.33}]]
-set vbp_track_y [snap [expr {$vbp_via_y + 0.3}]]
 
 # spacing beside a wide plane: 0.24 um, and 0.6 um where a plane runs beside a
 # line for 10 um or more
@@ -204,6 +197,21 @@ set landing_half 0.25
 set pad_clear 0.5
 set landing_clear [expr {$landing_half + $gap}]
 
+# the shield band must reach above a stub by the pad's clearance and 0.2 um of
+# metal, and hold the band's via2 above the vss strip's hole
+lassign $at(cascode,pdiffc) cx0 cy0 cx1 cy1
+set stub_low [expr {max($cascode_gate_y + 0.51, $cy0 + 0.15)}]
+set band_above [expr {max(0.15 + $pad_clear + 0.2, $strip_clear + 0.3)}]
+
+# the vbp track's centre lies 0.03 um and the band's top 0.43 um below the row's top
+set top [expr {max([lindex $at(source,pdiff) 3], [lindex $at(cascode,pdiff) 3])}]
+set unit_height [snap_up [expr {max($top + 0.45, $source_gate_y + 0.15 + 0.4, $stub_low + $band_above + 0.43)}] 0.05]
+
+# vbp runs along the top edge of the row, clear of the cascode's drain, and reaches
+# the source's gate contact through a metal1 riser; vcas stays on the cascode's gate contact
+set vbp_via_y [snap [expr {$unit_height - 0.33}]]
+set vbp_track_y [snap [expr {$vbp_via_y + 0.3}]]
+
 # metal2 vdd shield band between the bias tracks, over n1, the source's gate and the
 # top of the cascode's drain
 set shield_low [expr {$cascode_gate_y + 0.15 + $shield_gap}]
@@ -213,13 +221,9 @@ set shield_high [expr {$vbp_track_y - 0.15 - $shield_gap}]
 # plane around the stubs lie over the band on both sides and no edge of vbp sees
 # the vss strip or the vss plane through them. It lands on the cascode's drain or
 # on a metal1 extension of it above a narrow cascode.
-lassign $at(cascode,pdiffc) cx0 cy0 cx1 cy1
-set stub_low [expr {max($cascode_gate_y + 0.51, $cy0 + 0.15)}]
-set stub_high [expr {$source_gate_y - 0.51}]
-if {$stub_high < $stub_low - 1e-6} {fail "no room for the output stub between the bias tracks"}
-set stub_y [snap [expr {min(max(($shield_low + $shield_high) / 2.0, $stub_low), $stub_high)}]]
+set stub_y [snap [expr {min(max(($shield_low + $shield_high) / 2.0, $stub_low), $shield_high - $band_above)}]]
 set drain_x [snap [expr {$cx1 - 0.08}]]
-if {$shield_high < $stub_y + $stub_clear + 0.5} {fail "no room for the metal2 shield between the bias tracks"}
+if {$stub_y < $stub_low - 1e-6} {fail "no room for the output stub in the shield band"}
 
 # every piece of the shield meets the metal3 plane through a via2 above the vss
 # strip, and the rail through a via1 on the source's rail strap where no mirror or
