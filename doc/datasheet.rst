@@ -429,7 +429,7 @@ In the LFP range the rows take the worse of two histories, each a stress at mid-
 Area
 ----
 
-The drawn unit array is 23,792 um² (``idac_array.area_um2`` from ``signoff run signoff/idac_array.toml`` in the sign-off run), 13 by 35 units of 12.6 by 3.45 um with its ring of dummies and vdd shields, the 90 units of the LFP line placed with the rest as a common centroid. It is DRC clean and matches its netlist in LVS (910 devices and 25 ports). The routed logic is given under Logic. The mirror, bias and 19 steering cells are not drawn yet, so the area of the whole IP is not known.
+The drawn unit array is 23,615 um² (``idac_array.area_um2`` from ``signoff run signoff/idac_array.toml``), 13 by 35 units of 12.6 by 3.45 um with its ring of dummies, a vdd plane over the bias tracks and a vss plane under the cell lines, the 90 units of the LFP line placed with the rest as a common centroid. It is DRC clean and matches its netlist in LVS (910 devices and 25 ports). The routed logic is given under Logic. The mirror, bias and 19 steering cells are not drawn yet, so the area of the whole IP is not known.
 
 Logic
 -----
