@@ -118,7 +118,9 @@ lassign [device_size $unit_netlist xm1] w1 l1
 lassign [device_size $unit_netlist xm2] w2 l2
 
 # devices: the source's gate contact faces up, the cascode's down, so each gate
-# meets its own bias track; no vias inside, so metal2 stays free for routing
+# meets its own bias track; no vias inside, so metal2 stays free for routing.
+# The source's gate contact covers only a fifth of its gate, because the
+# extraction couples a contact's metal1 to the vss plane through the shields above it.
 load idac_unit -silent
 box values 0 0 0 0
 magic::gencell sg13g2::sg13_lv_pmos m1 w $w1 l $l1 nf 1 m 1 topc 1 botc 0 polycov 20 viasrc 0 viadrn 0 viagate 0
@@ -218,9 +220,8 @@ set shield_low [expr {$cascode_gate_y + 0.15 + $shield_gap}]
 set shield_high [expr {$vbp_track_y - 0.15 - $shield_gap}]
 
 # The output stub runs along the middle of the band, so the holes of the metal3
-# plane around the stubs lie over the band on both sides and no edge of vbp sees
-# the vss strip or the vss plane through them. It lands on the cascode's drain or
-# on a metal1 extension of it above a narrow cascode.
+# plane around the stubs lie over the band and away from the vbp tracks. It lands
+# on the cascode's drain or on a metal1 extension of it above a narrow cascode.
 set stub_y [snap [expr {min(max(($shield_low + $shield_high) / 2.0, $stub_low), $shield_high - $band_above)}]]
 set drain_x [snap [expr {$cx1 - 0.08}]]
 if {$stub_y < $stub_low - 1e-6} {fail "no room for the output stub in the shield band"}
@@ -248,7 +249,7 @@ proc slot_x {slot} {
     expr {$first_track + $slot * $track_pitch}
 }
 
-# metal4 under cellm and celll, with the vss plane a long gap away on both sides
+# metal4 vdd under cellm and celll, with the vss plane a long gap away on both sides
 set zone_left [expr {[slot_x 20] - 0.15}]
 set zone_right [expr {[slot_x $lfp_slot] + 0.35}]
 set plane_end [expr {$zone_left - $long_gap}]
@@ -290,7 +291,6 @@ if {$stub_y + 0.15 > $cy1} {
     rect metal1 [expr {$cx1 - 0.21}] [expr {$cy1 - 0.1}] [expr {$cx1 + 0.05}] [expr {$stub_y + 0.15}]
 }
 
-
 # array
 set columns [llength [lindex $rows 0]]
 set row_count [llength $rows]
@@ -300,8 +300,9 @@ set well_margin 0.6
 set ring_gap 1.2
 set ring_width 0.4
 
-# bias straps over the dummy column, 8 um or more inside the well, so no bias track or
-# strap reaches the substrate within the extraction's 8 um side halo
+# bias straps over the dummy column, vbp's 8.1 um inside the well, and bias tracks
+# only over rows of live units, so no vbp metal has the substrate within the
+# extraction's 8 um side halo
 set strap_x(vcas) 6.6
 set strap_x(vbp) 7.5
 set strap_low [expr {$unit_height + $cascode_gate_y - 0.15}]
@@ -417,7 +418,7 @@ for {set column 1} {$column < $columns - 1} {incr column} {
 rect metal4 [expr {$bus_left - $long_gap - 0.6}] $plate_bottom [expr {$bus_right + $long_gap + 0.6}] $plate_top
 clear metal4 [expr {$bus_left - $long_gap}] $bus_hole_low [expr {$bus_right + $long_gap}] $bus_hole_high
 
-# holes: the shield band at every drain, and around each live unit's stubs and vias
+# holes around each live unit's drain pad, stubs and vias
 for {set row 0} {$row < $row_count} {incr row} {
     set y [expr {($row_count - 1 - $row) * $unit_height}]
     for {set column 0} {$column < $columns} {incr column} {
@@ -522,8 +523,8 @@ foreach net {vbp vcas} {
     rect metal3 [expr {$strap_x($net) - 0.15}] $strap_low [expr {$strap_x($net) + 0.15}] $strap_high
 }
 
-# metal5 tracks over every inner column: the cell lines up to their buses above the
-# array, cellm and celll down to theirs below it, vss and vdd tracks beside them
+# metal5 tracks over the inner columns: the lines where their units are, vss tracks
+# in every column, vdd tracks beside cellm and celll
 for {set column 1} {$column < $columns - 1} {incr column} {
     set x [expr {$column * $unit_width}]
     for {set slot 0} {$slot < 19} {incr slot} {
