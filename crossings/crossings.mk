@@ -2,7 +2,7 @@ CROSSINGS_CONFIG := crossings/idac_crossings.toml
 CROSSINGS_OUT := build/crossings
 CROSSINGS_CORNERS := slow_high_supply fast_low_supply slow_bcs fast_wcs
 CROSSINGS_BENCHES := power settling compliance powerup lfp_power lfp_settling lfp_compliance reference_step \
-  lfp_reference_step start_dump function lfp_function
+  lfp_reference_step start_dump supply function lfp_function
 CROSSINGS_JOBS ?= 2
 
 # the summary lists the runs by corner, the long power-up and function runs are started first
