@@ -141,16 +141,17 @@ foreach {name cell} [list source $source_cell cascode $cascode_cell] {
     }
 }
 
-# unit pitch: cell0 to cell18 take slots 0 to 18, then vss, vdd, cellm, vdd, celll,
-# vdd and vss, so no cell line runs beside a vdd track and cellm and celll run between
-# vdd tracks, apart from each other. 26 slots fit the 12.6 um unit only on a 0.48 um pitch.
+# unit pitch: cell0 to cell18 take slots 0 to 18, then vss and vdd, cellm two slots on,
+# celll two further and a last vdd track. cellm has no track beside it: at slow its
+# replica holds it only 0.7 of the way to vdd, so all its capacitance reaches the diode.
+# 26 slots fit the 12.6 um unit only on a 0.48 um pitch.
 set track_pitch 0.48
 set track_width 0.24
 set tracks 26
-set mirror_slot 21
-set lfp_slot 23
-set vss_slots {19 25}
-set vdd_slots {20 22 24}
+set mirror_slot 22
+set lfp_slot 24
+set vss_slots {19}
+set vdd_slots {20 25}
 set bus_pitch 0.6
 set rail 0.3
 set device_gap 0.6
@@ -251,7 +252,9 @@ proc slot_x {slot} {
 
 # metal4 vdd under cellm and celll, with the vss plane a long gap away on both sides
 set zone_left [expr {[slot_x 20] - 0.15}]
-set zone_right [expr {[slot_x $lfp_slot] + 0.35}]
+# the zone ends under celll's left edge, where the cell0 stubs of the next column
+# leave room for it, and the gap beyond lies under celll and its vdd track
+set zone_right [expr {[slot_x 23] + 0.35}]
 set plane_end [expr {$zone_left - $long_gap}]
 
 puts "idac_array.tcl: source w $w1 l $l1, cascode w $w2 l $l2, unit $unit_width x $unit_height um"
@@ -445,7 +448,8 @@ for {set row 0} {$row < $row_count} {incr row} {
             clear metal3 [expr {$x + $track_x - 0.15 - $gap}] [expr {$y + $stub_y - $landing_clear}] \
                 [expr {$x + $track_x + 0.15 + $gap}] [expr {$y + $stub_y + $landing_clear}]
             if {$slot == $mirror_slot} {
-                set notch [list [expr {$x + $zone_left}] [expr {$x + $track_x + 0.15 + $gap}]]
+                # up to where the LFP line's landing would clear, so no sliver is left between them
+                set notch [list [expr {$x + $zone_left}] [expr {$x + [slot_x $lfp_slot] - 0.15 - $gap}]]
             } else {
                 set notch [list [expr {$x + $track_x - 0.15 - $gap}] [expr {$x + $zone_right}]]
             }
@@ -598,7 +602,7 @@ for {set column 1} {$column < $columns - 1} {incr column} {
     for {set row 0} {$row < $row_count} {incr row} {
         set y [expr {$row * $unit_height + $tie_y}]
         if {$y + 0.3 < $zone_top($column)} {
-            foreach slot {20 22} {
+            foreach slot {20} {
                 via via3 [expr {$x + [slot_x $slot]}] $y
                 via via4 [expr {$x + [slot_x $slot]}] $y
             }
