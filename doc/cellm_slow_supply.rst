@@ -76,4 +76,6 @@ With every capacitor of cellm deleted from the slow deck it read 5.28 and 45.8 n
 Fix
 ---
 
-The wiring was changed as far as it helps. cellm runs only in the columns that hold mirror units and only up to the topmost of them, between vdd tracks and two slots away from celll, so its capacitance to vdd fell from 327 to 240 fF and to celll from 273 to 22 fF, and the slow figures from 42.8 and 424 to 17.1 and 165 nA/V. Each femtofarad of cellm to vdd still costs 0.6 to 0.8 nA/V at 10 kHz at slow, and each femtofarad to vss about 1.6 nA/V at typical and fast, so wiring alone would have to keep cellm under about 30 fF, far below the 263 fF it carries now. The rows at slow are open until the diode's node follows vdd at that corner too, for example with a replica switch that stays well on at slow.
+The wiring alone could not do it. cellm was first made to run only in the columns that hold mirror units and only up to the topmost of them, between vdd tracks and two slots away from celll, so its capacitance to vdd fell from 327 to 240 fF and to celll from 273 to 22 fF, and the slow figures from 42.8 and 424 to 17.1 and 165 nA/V. Each femtofarad of cellm to vdd still cost 0.6 to 0.8 nA/V at 10 kHz at slow, and each femtofarad to vss about 1.6 nA/V at typical and fast.
+
+The fix is in the mirror and the wiring together. The replica switch has its body on its own source, so that at slow it is no longer held back by 0.5 V of body effect and cellm follows vdd 0.70 of the way instead of 0.50, and it is 1 um wide, which the note *Supply floor of the diode's replica switch* explains. cellm then lost the vdd tracks beside it for empty slots, with a vdd track and celll two slots away, which cut its capacitance to vdd to 95 fF (54 fF to celll). The supply bench (``signoff sim signoff/idac.toml supply --corner typical,slow,fast``, unit array extracted, the rest schematic) reads at slow 5.05 and 23.8 nA/V in the action-potential range and 2.69 and 27.2 nA/V in the LFP range, and every corner meets both rows (the layout notes give the figures).

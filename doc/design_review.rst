@@ -229,8 +229,8 @@ Local-field-potential range as built
      - Covered by
    * - The extracted cell lines carry 2.9 pF to the Metal3 vdd shield under their Metal4 tracks, so iout moves 18.2 nA/V at 1 kHz and 179 nA/V at 10 kHz of supply at typical, code 255, against 5.4 and 35.8 nA/V on the schematic array.
      - serious
-     - Open. The cell lines are to see no vdd plane while the bias tracks keep theirs, with rows supply_own (1 kHz) and supply_own_10khz in both ranges at every corner and a planted fault that ties the cell lines' shield back to vdd. They come with the redrawn supply path.
-     - Not yet covered; the pending row supply_sensitivity.
+     - The array is redrawn with vdd over the Metal2 bias tracks, a vss plane on Metal4 under the cell lines on Metal5, and cellm and celll over Metal4 vdd (the layout notes). The cell lines carry 147 fF to vdd. Two causes outside the wiring were found on the way and fixed in the mirror: the replica switch's gate tunnelling set a floor of 9.85 nA/V at 1 kHz at fast, and at slow the replica let cellm follow vdd only half way (the notes on the replica's supply floor and on cellm at slow).
+     - Rows supply_own and supply_own_10khz (worse range) at every corner, from the supply bench, which prints each range and the bench reference's share apart; the planted fault cell_shield_vdd (caught by supply_own_10khz); the crossings record.
    * - The second rule check of the project's own, the spacing beside wide lines, is not built; an earlier review took the kit's deck alone for it.
      - moderate
      - ``layout/wide_metal_check.py`` measures the space beside wide lines on Metal1, Metal2 to 5 and TopMetal2 (the kit's M1.e, M1.f, M2.e to M5.f and TM2.bR) on every drawn GDS, with width from the merged layer and the run as the projection of the facing edges where the line is wide. The kit's deck misses a notch between two wide parts of one polygon, which the script counts.
@@ -245,7 +245,7 @@ Local-field-potential range as built
      - Rows model_code_agreement and lfp_model_code_agreement; the linearity record; the CI time in the README.
    * - The crossings ran before the start pull-up of vswh and left out the function benches, although the reset window at slow was the row closest to its limit.
      - moderate
-     - ``make crossings`` runs again on the bias with its new start, with both function benches and the start bench.
+     - ``make crossings`` runs again on the final circuit (the redrawn array and the mirror's replica), with both function benches, the start bench and the supply bench.
      - The crossings record.
    * - The function bench read its reset window from 20 us, while the start pull-up's spike of 208 to 232 nA peaked at 19.90 us at slow, so the row read its tail (0.365 LSB); under mismatch at slow samples 3 and 4 read 2.15 and 2.18 LSB.
      - serious
@@ -265,16 +265,16 @@ Plan for the range's repairs
      - Covered by
    * - The supply budget counted only the output side. Capacitance from vbp, cellm or celll to a node that does not follow vdd takes its current from the diode, which the mirror copies 25.5 times (about 29 fF extracted from the cell lines to vbp).
      - serious
-     - The budget counts the diode side at its gain, about 12 fF of it at most, and cellm and celll stay between vdd.
-     - Not yet covered; the redrawn supply path, the pending row supply_sensitivity.
+     - The budget counts the diode side at its gain. The drawn array has 6.0 fF of it in the action-potential range (154 fF at the output) and 20.7 fF in the LFP range, summed by ``layout/coupling.py``. At slow cellm does not follow vdd fully, so its capacitance to vdd counts there as well, and cellm has empty slots beside it.
+     - Rows supply_own and supply_own_10khz; the coupling figures in the layout notes.
    * - One Metal3 layer cannot shield both ways: as vss it puts vbp on about 0.3 pF to vss, as vdd strips it leaves the cell lines about 1.2 pF on vdd.
      - serious
-     - vdd over the bias tracks, a vss plane above it, and the cell lines one layer higher.
-     - Not yet covered; as above.
+     - vdd over the bias tracks on Metal3, a vss plane on Metal4, the cell lines on Metal5. vbp carries 4.1 fF to vss and 1.6 fF to the cell lines.
+     - As above.
    * - With the devices' own 4.2 nA/V in quadrature, the 10 kHz row admits 1.03 pF and leaves the corners no room.
      - moderate
-     - A design budget of 0.8 pF at typical, the rows at every corner.
-     - Not yet covered; as above.
+     - A design budget of 0.8 pF at typical, the rows at every corner. The devices alone give 34 nA/V at 10 kHz on the schematic array, about 0.54 pF, so the wiring was held to 183 fF on the output side and 154 fF equivalent on the diode side.
+     - Rows supply_own and supply_own_10khz at every corner.
    * - Agreement on worst INL alone does not bound a code step, and nothing checked the block runs at slow or fast; an operating point once returned 13 nA for code 1 with no error.
      - serious
      - Code-by-code agreement within 0.1 LSB at every corner in both ranges. A block run fails on an operating point that fell back to a transient one, on switch currents that miss their output, on a sum or a mixed code (127, 128, 239) more than 0.05 LSB off the model, and on full scale on the load off the model.

@@ -56,7 +56,7 @@ Every net is kept between nets that do no harm to it. The output side of the sup
    * - Metal4
      - a vss plane under the cell lines with a channel for every cell line's stub; vdd under cellm and celll in the columns that hold their units, 0.6 um from the vss plane; the buses of every line
    * - Metal5
-     - slots for cell0 to cell18, a vss track, vdd, cellm, vdd, celll, vdd and a vss track over every inner column, each line drawn only where its units are
+     - slots for cell0 to cell18, a vss track, a vdd track, an empty slot, cellm, an empty slot, celll and a vdd track over every inner column, each line drawn only where its units are
    * - TopMetal1, TopMetal2
      - not used
 
@@ -81,10 +81,10 @@ Each line has a track only in the columns that hold its units and only as far as
      - each other, the vss tracks, the vss plane and its strips
    * - cellm
      - Metal5 track in the columns with mirror units, Metal4 bus below the array
-     - vdd tracks on both sides, Metal4 vdd below
+     - a vdd track and celll, each two slots away, Metal4 vdd below
    * - celll
      - Metal5 track two slots right of cellm, Metal4 bus below the cellm bus
-     - a vdd track and the vss track, Metal4 vdd below
+     - cellm two slots away and a vdd track beside it, the gap between the Metal4 vdd and the vss plane below
    * - vdd
      - Metal1 rails, Metal2 band, Metal3 plane, Metal4 under cellm and celll and around their buses, Metal5 tracks beside them
      -
@@ -107,39 +107,39 @@ The figures below sum the capacitors of the extracted array (``signoff extract s
      - This drawing
    * - cell lines and vdd
      - 1708
-     - 119
+     - 147
    * - cell lines and vcas, vbp, n1
      - 31.2, 21.7, 6.9
      - 27.2, 1.6, 6.9
    * - output side, all of the above
      - 1768
-     - 155
+     - 183
    * - cell lines and vss
      - 31
-     - 1229
+     - 1196
    * - vbp and vss, and the cell lines
      - 10.0, 21.7
      - 4.1, 1.6
    * - cellm and vss, and the cell lines
      - 4.2, 1.3
-     - 0.39, 0.00
+     - 0.29, 0.00
    * - celll and vss, and the cell lines
      - 5.8, 0.87
-     - 3.5, 0.005
+     - 14.7, 0.005
    * - diode side, action-potential range (vbp and cellm), at the output
      - 37.2, 949
-     - 6.1, 155
+     - 6.0, 154
    * - diode side, LFP range (with celll), at the output
      - 43.9, 112
-     - 9.6, 25
+     - 20.7, 53
    * - cellm and vdd, and celll
      - 542, 25
-     - 240, 22
+     - 95, 54
    * - vbp and vcas
      - 223
-     - 435
+     - 436
 
-The supply bench then reads the DAC's own share of the supply's path at code 255 (``signoff sim signoff/idac.toml supply --corner typical,slow,fast``, nominal devices, unit array extracted, the rest schematic). The previous drawing was run the same way, and the schematic array with ``--schematic``.
+The supply bench then reads the DAC's own share of the supply's path at code 255 (``signoff sim signoff/idac.toml supply --corner typical,slow,fast``, nominal devices, unit array extracted, the rest schematic), with the mirror's replica switch 1 um wide and its body on its source (the note *Supply floor of the diode's replica switch*). The previous drawing was run the same way with the mirror as it then was, and the schematic array with ``--schematic`` and the present mirror.
 
 .. list-table:: iout per volt of supply, nA/V, at 1 kHz and 10 kHz
    :header-rows: 1
@@ -149,36 +149,36 @@ The supply bench then reads the DAC's own share of the supply's path at code 255
      - Previous drawing
      - Schematic array
    * - typical, action potential
-     - 5.74, 42.9
+     - 5.51, 44.1
      - 18.3, 179
-     - 5.6, 36.5
+     - 4.72, 34.0
    * - typical, LFP
-     - 2.92, 28.5
+     - 3.23, 32.0
      - 13.4, 134
-     -
+     - 2.88, 28.0
    * - slow, action potential
-     - 17.1, 165
+     - 5.05, 23.8
      - 27.3, 270
-     - 3.70, 29.4
+     - 5.35, 34.6
    * - slow, LFP
-     - 2.17, 21.9
+     - 2.69, 27.2
      - 12.6, 126
-     - 2.97, 29.7
+     - 2.95, 29.5
    * - fast, action potential
-     - 10.1, 49.1
+     - 8.20, 48.4
      - 21.2, 192
-     - 9.85, 36.0
+     - 7.55, 33.2
    * - fast, LFP
-     - 6.64, 35.0
+     - 6.50, 38.3
      - 15.1, 141
-     - 6.82, 29.8
+     - 6.41, 29.5
 
-The rows supply_own (10 nA/V) and supply_own_10khz (65 nA/V) are met at typical. At fast the 1 kHz row is missed by 0.11 nA/V: the schematic array alone reads 9.85 nA/V, and the wiring adds 0.25 nA/V. At slow the action-potential range misses both rows through cellm, as the note *Supply into the diode through cellm at slow* describes. The planted fault ``cell_shield_vdd``, the vss plane tied to the vdd plane instead of the substrate ring, puts 1325 fF between the cell lines and vdd, and the same bench at typical then reads 12.0 and 115.8 nA/V in the action-potential range.
+The rows supply_own (10 nA/V) and supply_own_10khz (65 nA/V) are met at every corner in both ranges. At slow the wiring lowers the 10 kHz figure below the schematic's, because cellm, which follows vdd only 0.7 of the way there, takes current out of the diode through its capacitance to vdd and celll, against the output side's current into the load. The planted fault ``cell_shield_vdd``, the vss plane tied to the vdd plane instead of the substrate ring, puts about 1.3 pF between the cell lines and vdd, and the same bench then reads 11.8 and 114.9 nA/V at typical, 9.8 and 98.3 at slow and 13.5 and 119.2 at fast (worse range, on a patched copy).
 
 LFP line
 --------
 
-The 90 units of the LFP line (map token ``l``, port ``celll``) are placed as 20 quads and 5 axis pairs and take part in the same balancing as every other group, so the line is symmetric about the centre row and column and its second moments are those of the whole array. Its track takes the slot two pitches right of cellm with a vdd track between, and its Metal4 bus lies below the cellm bus, so that it crosses no bus of cell0 to cell18. A Metal1 label ``n1_lfp`` marks n1 of one LFP unit for the benches' source-drain probes. In the action-potential range celll has no drain path and idles near vdd, so its 22 fF to cellm acts like capacitance from cellm to vdd. The array bench meters celll and compares it with ninety times the mean bit unit.
+The 90 units of the LFP line (map token ``l``, port ``celll``) are placed as 20 quads and 5 axis pairs and take part in the same balancing as every other group, so the line is symmetric about the centre row and column and its second moments are those of the whole array. Its track takes the slot two pitches right of cellm, with an empty slot between, and its Metal4 bus lies below the cellm bus, so that it crosses no bus of cell0 to cell18. A Metal1 label ``n1_lfp`` marks n1 of one LFP unit for the benches' source-drain probes. In the action-potential range celll has no drain path and idles near vdd, so its 54 fF to cellm acts like capacitance from cellm to vdd. The array bench meters celll and compares it with ninety times the mean bit unit.
 
 Results
 -------
@@ -197,13 +197,13 @@ The figures come from ``signoff run signoff/idac_array.toml`` on the extracted l
    * - LVS
      - 910 devices and 25 ports match
    * - extracted wiring capacitance, all nets
-     - 10207 fF (13096 fF on the previous drawing)
+     - 9681 fF (13096 fF on the previous drawing)
    * - cell0, cell1, cell2, cell3
-     - 29, 30, 70, 158 fF
+     - 26, 30, 70, 158 fF
    * - each segment line, cell4 to cell18
      - 246 to 400 fF
    * - cellm, celll
-     - 263 fF, 716 fF
+     - 152 fF, 560 fF
    * - worst segment against sixteen bit units, typical, nominal devices
      - below 1e-11 %
    * - celll against ninety bit units, typical, nominal devices
@@ -229,11 +229,14 @@ Cell lines shorted to the vss plane
 vss tracks beside cellm and celll
    With empty slots beside cellm and celll and vss tracks 1.0 um and 0.5 um from them, cellm carried 32 fF and celll about 240 fF to vss, and the supply bench at typical (unit array extracted, the rest schematic) read 108 nA/V at 10 kHz in the action-potential range and 76 nA/V in the LFP range. Fix: vdd tracks beside both lines, on a 0.48 um pitch so that the 26 slots fit the unit.
 
+vdd tracks beside cellm at slow
+   With vdd tracks on both sides of cellm, cellm carried 240 fF to vdd, and at slow, where it follows vdd only part of the way, the supply bench read 9.2 and 78.9 nA/V at 1 and 10 kHz in the action-potential range, with the replica switch already changed. Fix: cellm has an empty slot on each side, a vdd track and celll beyond them, and the Metal4 vdd under it ends under celll's left edge, so that the cell0 stubs of the next column keep their ties to the vss plane. cellm carries 95 fF to vdd and 54 fF to celll, and the same bench reads 5.05 and 23.8 nA/V at slow.
+
 No room for the band at small units
    At W = 0.6 um, L = 5 um for both devices the row was 2.35 um tall and the vdd band could not reach above the drain pad's clearance. Fix: the row is at least as tall as the band above the lowest stub needs. The unit of this design is unchanged at 3.45 um.
 
 Other unit sizes
-   The script is run at other unit sizes through DRC and LVS (``signoff run signoff/idac_array.toml`` in a copy of the tree whose ``build/cells/idac_unit.spice`` carries the sizes), because the unit may still be resized. Earlier drawings needed three changes: the Metal2 stub at least 0.6 um long for its minimum area (M2.d), the n1 jumper no taller than the contacts it joins (M1.b), and a Metal1 extension of a narrow cascode's drain up to the stub. This drawing passes DRC and LVS at four other sizes: W = 0.6 um, L = 5 um for both devices (unit 13.6 by 2.6 um), M1 at W = 0.3 um, L = 7 um (12.6 by 3.45 um), M2 at W = 1 um, L = 2 um under M1 at W = 3 um, L = 7 um (12.6 by 4.6 um), and M2 at W = 0.5 um, L = 2 um under M1 at W = 1.5 um, L = 5 um (12.6 by 3.1 um).
+   The script is run at other unit sizes through DRC and LVS (``signoff run signoff/idac_array.toml`` in a copy of the tree whose ``build/cells/idac_unit.spice`` carries the sizes), because the unit may still be resized. Earlier drawings needed three changes: the Metal2 stub at least 0.6 um long for its minimum area (M2.d), the n1 jumper no taller than the contacts it joins (M1.b), and a Metal1 extension of a narrow cascode's drain up to the stub. This drawing passes DRC and LVS at four other sizes: W = 0.6 um, L = 5 um for both devices (unit 13.6 by 2.6 um), M1 at W = 0.3 um, L = 7 um (12.6 by 3.45 um), M2 at W = 1 um, L = 2 um under M1 at W = 3 um, L = 7 um (12.6 by 4.6 um), and M2 at W = 0.5 um, L = 2 um under M1 at W = 1.5 um, L = 5 um (12.6 by 3.1 um). Those runs were made before cellm's empty slots, which were run at the design's own unit size only.
 
 Segments placed in bands
    Dealing the orbits by distance alone, with the unit 3.6 times as wide as tall, sorted them mainly by column. Segments s2 and s3 ended up mostly in the rows next to the centre row, with a mean squared distance along the array of 4.8 and 9.2 row pitches squared against 52 for the whole array. Fix: orbits of equal size are swapped between groups while that brings both moments of each group nearer the array's.

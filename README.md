@@ -13,7 +13,7 @@ wurzel-idac is an 8-bit current-steering bias DAC for IHP SG13G2 on sg13_lv devi
                                                      and idac_bias
 ```
 
-In the LFP range the mirror joins the array's 90-unit line `celll` to the diode through a second replica switch, so the diode holds 100 units and each unit carries 10 nA, and the bias switches more bare copies into its stack. The decoder and the 20-bit code register are synthesised together onto the kit's standard cells and simulated as their transistors in the transient benches (function, settling, power, reference step, range change, start in reset). The DC benches (compliance, ageing) hold one static code and drive the decoder alone, since the operating point of a flip-flop is undefined. The linearity and model benches drive the 19 on lines and the range line from bench sources as the decoder does for a held code.
+In the LFP range the mirror joins the array's 90-unit line `celll` to the diode through a second replica switch, so the diode holds 100 units and each unit carries 10 nA, and the bias switches more bare copies into its stack. The decoder and the 20-bit code register are synthesised together onto the kit's standard cells and simulated as their transistors in the transient benches (function, settling, power, reference step, range change, start in reset). The DC benches (compliance, ageing) hold one static code and drive the decoder alone, since the operating point of a flip-flop is undefined. The linearity and model benches drive the 19 on lines and the range line from bench sources as the decoder does for a held code. The supply bench holds code 255 in both ranges with 1 V of ac on the supply and prints iout per volt at 10 Hz, 1 kHz and 10 kHz, once with a noiseless 1 uA drawn from the iref pin (the DAC's own share, which its rows judge) and once with the bench reference, whose share is printed apart.
 
 The linearity rows are judged on the real-number model evaluated on each sample's own block runs at that corner, on the extracted array: operating points that give every line's current and the output conductance, and the sample's own load curve, which sets each code's output voltage (`doc/linearity_model.rst`). The model bench holds the model to a full transistor staircase of the same sample code by code, and `make linearity` runs every staircase of both ranges outside CI.
 
@@ -141,6 +141,7 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 | `layout/idac_array.map` | the array map, typed out by `layout/gen_map.py`; the layout script and the netlist generator both read it |
 | `layout/idac_array.tcl` | Magic script that draws the unit once and the array from the map, with dummies, ties, shields and labelled ports |
 | `layout/lub_check.py` | the project's own LU.b substrate-tie distance check, with `layout/rules.mk` |
+| `layout/coupling.py` | sums the capacitance of an extracted netlist between net groups, by default the array's supply paths (output side and diode side) |
 | `layout/wide_metal_check.py` | the project's own check of the spacing beside wide lines on Metal1 to 5 and TopMetal2, with `layout/rules.mk` |
 | `spice/idac_array.spice` | the unit array as a netlist, typed out by `spice/gen_array.py` from the map; LVS compares the layout with it |
 | `spice/idac_core.spice` | hand-written core: array, diode closure, bias and 19 steering cells |
