@@ -2,10 +2,10 @@
 .include "$ROOT/spice/idac_core.spice"
 
 * the core as it would be without the lfp line: the same cells, but a mirror with only the always-on replica
-* and the dump replica, as idac_mirror was before the range (its first two devices). The array's celll is
+* and the dump replica, idac_mirror's first two devices. The array's celll is
 * left with its 90 idle units alone, so no replica joins it to vbp
 .subckt idac_mirror_ap cellm vbp vdd vss
-xmsr vbp vss cellm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xmsr vbp vss cellm cellm sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xmsd vss vdd cellm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 .ends
 

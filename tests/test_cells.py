@@ -26,7 +26,7 @@ CELLS = {
         "xcd gdump vss cparasitic c=1f",
     ]),
     "idac_mirror": ("cellm celll vbp lfp vdd vss", [
-        "xmsr vbp vss cellm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+        "xmsr vbp vss cellm cellm sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
         "xmsd vss vdd cellm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
         "xmlr1 nmid gl celll vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
         "xmlr0 nmid gl celll vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
@@ -197,7 +197,15 @@ def test_replica_switches_match_the_steering_switch(netlists):
     replicas = [entry for entry in devices_of(netlists, "idac_mirror") if entry[-2] == "sg13_lv_pmos"
                 and not entry[0].startswith("xmg")]
     assert len(replicas) == 7
-    assert {size(entry) for entry in replicas} == {steering}
+    assert {size(entry) for entry in replicas if entry[0] != "xmsr"} == {steering}
+
+
+def test_always_on_replica_is_half_width_with_its_body_on_cellm(netlists):
+    steering = next(entry for entry in devices_of(netlists, "idac_switch") if entry[0] == "xmso")
+    replica = next(entry for entry in devices_of(netlists, "idac_mirror") if entry[0] == "xmsr")
+    assert replica[1] == ("vbp", "vss", "cellm", "cellm")
+    assert size(replica) == ("1u", "0.13u")
+    assert size(steering) == ("2u", "0.13u")
 
 
 def gate_of(netlist, name):
