@@ -3,7 +3,7 @@ Corner crossings
 
 The locked corners pair slow transistors with the low supply and 0 C, and fast transistors with the high supply and 70 C, with the kit's passives on the same side as the transistors. The specification's ranges (supply 1.08 to 1.32 V, temperature 0 to 70 C) also allow the opposite pairings, and the passives can fall on the other side from the transistors. Each block's shortest testbench was run once at these crossings, outside CI, and the power-up testbench was also run at the three locked corners.
 
-Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The other blocks are simulated from their netlists as written by xschem, and the decoder and code register as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. signoff words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics. The runs were made on the circuit of the sign-off run that the README quotes: the register, both ranges, the bias with its start path and the trickle into vswh that replaced the start pull-up (the start spike note), and the benches with their reference floors (the reference-step floor note).
+Every figure here was simulated in ngspice with the unit array as extracted by Magic from its drawn layout, as in the sign-off run. The other blocks are simulated from their netlists as written by xschem, and the decoder and code register as the kit's standard-cell transistors. None of the figures comes from the model, and no mismatch samples were run. signoff words each verdict as "met on the schematic", and its log lists the other blocks and the standard cells as schematics. The runs were made on the circuit of the sign-off run that the README quotes: the register, both ranges, the bias with its start path and the trickle into vswh that replaced the start pull-up (the start spike note), the benches with their reference floors (the reference-step floor note), the array with its vss plane under the cell lines (the layout notes) and the mirror's always-on replica 1 um wide with its body on its source (the note on the replica's supply floor).
 
 Corners
 -------
@@ -81,6 +81,9 @@ Testbenches
    * - ``start_dump``
      - the start in reset, with the register
      - code 0 and rst_n low on a steady supply, the reference on its 10 pA floor for 1 ms and starting again in 1 us, highest output current after the start
+   * - ``supply``
+     - the supply's path to iout through the array's wiring, the mirror and the bias
+     - code 255 in both ranges, 1 V of ac on the supply, a noiseless 1 uA drawn from the iref pin, iout per volt at 1 and 10 kHz
    * - ``function``, ``lfp_function``
      - the whole circuit with its register
      - power-up in reset, the reference 10 us after the supply, one write of each code, in the action-potential range and after a change to the LFP range, the reset read from the reference's start
@@ -114,9 +117,9 @@ The step is capped at 2 us, and at about 100 ns for the 100 us after the referen
 Running
 -------
 
-``make crossings`` builds the netlists and the array's layout, then runs each of the twelve testbenches above at each crossing and the power-up testbench at the three locked corners. Each run is one ``signoff sim`` call with ``--samples 0`` on one core, into ``build/crossings/BENCH.CORNER/``, and ``CROSSINGS_JOBS`` of them run at a time (two unless set). In every run signoff extracts the array from ``build/layout/idac_array.gds`` and simulates the extraction. ``crossings/summary.py`` then writes ``build/crossings/summary.md``, which lists every printed figure with the limit of its row and signoff's verdict. A run that prints no figures is listed as failed, with the reason that signoff gave, and a run with no log is listed as not finished. In either case make exits non-zero after the table is written. ``crossings/results.md`` is a copy of that table from the recorded run.
+``make crossings`` builds the netlists and the array's layout, then runs each of the thirteen testbenches above at each crossing and the power-up testbench at the three locked corners. Each run is one ``signoff sim`` call with ``--samples 0`` on one core, into ``build/crossings/BENCH.CORNER/``, and ``CROSSINGS_JOBS`` of them run at a time (two unless set). In every run signoff extracts the array from ``build/layout/idac_array.gds`` and simulates the extraction. ``crossings/summary.py`` then writes ``build/crossings/summary.md``, which lists every printed figure with the limit of its row and signoff's verdict. A run that prints no figures is listed as failed, with the reason that signoff gave, and a run with no log is listed as not finished. In either case make exits non-zero after the table is written. ``crossings/results.md`` is a copy of that table from the recorded run.
 
-The recorded run, ``make crossings CROSSINGS_JOBS=8``, took 1,358 s of wall time for its 51 runs on this machine's 8 cores, with nothing else running for most of it, and no run failed. A run before it, with the reference-step benches and ``start_dump`` still on the 1 pA floor, stopped both at fast_low_supply with a time step too small at rin, which the reference-step floor note gives with its fix. Its other runs are not kept, since its folder was emptied by mistake before its summary was copied, and their figures are not quoted here.
+The recorded run, ``make crossings CROSSINGS_JOBS=8`` on a clean clone of the circuit above, took 1,299 s of wall time for its 55 runs on this machine's 8 cores, with the unit tests running beside it for its first three minutes and nothing else after, and no run failed. An earlier recording on the array and mirror before the supply path was redrawn (51 runs, 1,358 s) also held every row but the same lfp_power figure. A run before that, with the reference-step benches and ``start_dump`` still on the 1 pA floor, stopped both at fast_low_supply with a time step too small at rin, which the reference-step floor note gives with its fix. Its other runs are not kept, since its folder was emptied by mistake before its summary was copied, and their figures are not quoted here.
 
 Results
 -------
@@ -134,22 +137,22 @@ Every row holds at every crossing but one figure: ``lfp_power`` at fast_wcs is 7
      - fast_wcs
    * - ``power.total_uw`` (uW)
      - at most 80
-     - 37.253
+     - 37.254
      - 30.861
      - 30.293
      - 37.992
    * - ``settling.full_scale_settle_us`` (us)
      - at most 2, stretch
      - 0.051
-     - 0.084
-     - 0.049
-     - 0.076
+     - 0.055
+     - 0.040
+     - 0.058
    * - ``compliance.full_scale_change_lsb`` (LSB)
      - at most 0.5
-     - 0.0071
-     - 0.0217
-     - 0.0073
-     - 0.0164
+     - 0.0072
+     - 0.0196
+     - 0.0075
+     - 0.0117
    * - ``lfp_power.total_uw`` (uW)
      - at most 7
      - 6.481
@@ -160,68 +163,88 @@ Every row holds at every crossing but one figure: ``lfp_power`` at fast_wcs is 7
      - at most 2, stretch
      - 0.535
      - 0.480
-     - 0.488
+     - 0.495
      - 0.570
    * - ``lfp_compliance.full_scale_change_lsb`` (LSB of the range)
      - at most 0.5
-     - 0.0110
-     - 0.0762
-     - 0.0083
-     - 0.0725
+     - 0.0106
+     - 0.0715
+     - 0.0082
+     - 0.0750
    * - ``reference_step.peak_ratio``
      - at most 1.25
-     - 1.127
-     - 1.006
-     - 1.145
-     - 1.004
+     - 1.134
+     - 1.007
+     - 1.151
+     - 1.005
    * - ``lfp_reference_step.peak_ratio``
      - at most 1.5
-     - 1.034
-     - 1.001
      - 1.032
+     - 1.001
+     - 1.031
      - 1.000
    * - ``start_dump.peak_lsb`` (LSB)
      - 0.5
-     - 0.0085
      - 0.0088
      - 0.0090
-     - 0.0078
+     - 0.0094
+     - 0.0080
+   * - ``supply.own_1khz_nav`` (nA/V, worse range)
+     - at most 10
+     - 5.09
+     - 8.41
+     - 5.05
+     - 8.20
+   * - ``supply.own_10khz_nav`` (nA/V, worse range)
+     - at most 65
+     - 42.7
+     - 51.9
+     - 27.2
+     - 48.4
+   * - ``supply.lfp_own_1khz_nav``, ``lfp_own_10khz_nav`` (nA/V)
+     - 
+     - 2.96, 29.8
+     - 5.25, 40.2
+     - 2.69, 27.2
+     - 6.50, 38.3
    * - ``function.worst_error_lsb`` (LSB)
      - 0.5
-     - 0.020
+     - 0.023
      - 0.015
-     - 0.020
+     - 0.022
      - 0.030
    * - ``function.full_scale_ua`` (uA)
      - 24.735 to 26.265
      - 25.513
      - 25.512
      - 25.403
-     - 25.602
+     - 25.601
    * - ``lfp_function.worst_error_lsb`` (LSB of the range)
      - 0.5
-     - 0.195
+     - 0.222
      - 0.146
-     - 0.195
-     - 0.255
+     - 0.216
+     - 0.257
    * - ``powerup_full_scale_ua`` (uA)
      - 24.735 to 26.265
      - 25.513
      - 25.512
      - 25.403
-     - 25.602
+     - 25.601
    * - ``powerup_settle_us`` (us)
      - 
-     - 22.00
-     - 21.15
-     - 22.37
-     - 20.22
+     - 22.95
+     - 22.09
+     - 23.16
+     - 21.27
    * - ``powerup_peak_ua`` (uA)
      - 
-     - 26.85
-     - 25.71
-     - 29.40
-     - 25.73
+     - 27.25
+     - 25.74
+     - 29.53
+     - 25.76
+
+The supply rows read the worse of both ranges, which is the action-potential range at every crossing but slow_bcs at 10 kHz, where the LFP range reads 27.2 nA/V against 23.8 nA/V. The highest figures fall at the fast transistors, whose gate and junction leakage sets most of the 1 kHz figure, and not at the high supply: fast_low_supply reads 8.41 nA/V against 8.20 nA/V at fast_wcs.
 
 .. list-table:: Power-up at the locked corners
    :header-rows: 1
@@ -232,31 +255,31 @@ Every row holds at every crossing but one figure: ``lfp_power`` at fast_wcs is 7
      - slow
      - fast
    * - ``powerup_full_scale_ua`` (uA)
+     - 24.735 to 26.265
      - 25.525
      - 25.403
-     - 25.602
-     - 25.602
+     - 25.601
    * - ``powerup_settle_us`` (us)
-     - 23.26
-     - 22.38
-     - 20.21
-     - 20.24
+     - 
+     - 24.02
+     - 23.16
+     - 21.27
    * - ``powerup_peak_ua`` (uA)
-     - 28.91
-     - 29.40
-     - 25.73
-     - 25.73
+     - 
+     - 29.03
+     - 29.53
+     - 25.76
 
-The passives barely move any figure. The power-up figures of slow and slow_bcs, and of fast and fast_wcs, agree to within 0.009 us and 0.001 uA, because the array's wiring does not follow the cap corner and the wire loads that do are small against the gate capacitance on vbp.
+The passives barely move any figure. The power-up figures of slow and slow_bcs, and of fast and fast_wcs, agree to within 0.006 us and 0.001 uA, because the array's wiring does not follow the cap corner and the wire loads that do are small against the gate capacitance on vbp.
 
-Against the crossings run made before the register and the start path (the same benches on the extracted array of 13 by 27 units), the late reference's iout peak fell from 43.3, 76.6 and 31.1 uA to 28.9, 29.4 and 25.7 uA at typical, slow and fast, and the settling after the reference start grew from 14.3 to 14.6 us to 20.2 to 23.3 us.
+Against the crossings run made before the register and the start path (the same benches on the extracted array of 13 by 27 units), the late reference's iout peak fell from 43.3, 76.6 and 31.1 uA to 29.0, 29.5 and 25.8 uA at typical, slow and fast, and the settling after the reference start grew from 14.3 to 14.6 us to 21.3 to 24.0 us.
 
 Start-up
 --------
 
-The circuit starts at every corner and crossing, and iout settles to within 0.5 LSB of its final value 20.2 to 23.3 us after a late reference starts. Before the reference starts, every copy on vbp is empty, so M5 carries nothing and vcas sits near vdd, which holds the diode's cascodes off while the reference pulls vbp down. The start path of ``idac_bias`` (the LFP bias note) then pulls vcas down through a current-limited device until the cascodes conduct, so vcas follows vbp instead of arriving after it. At slow iout now peaks at 29.4 uA, 1.16 times full scale, against 76.6 uA before the start path.
+The circuit starts at every corner and crossing, and iout settles to within 0.5 LSB of its final value 21.3 to 24.0 us after a late reference starts. Before the reference starts, every copy on vbp is empty, so M5 carries nothing and vcas sits near vdd, which holds the diode's cascodes off while the reference pulls vbp down. The start path of ``idac_bias`` (the LFP bias note) then pulls vcas down through a current-limited device until the cascodes conduct, so vcas follows vbp instead of arriving after it. At slow iout now peaks at 29.5 uA, 1.16 times full scale, against 76.6 uA before the start path.
 
-A reference that ramps with the supply was run by hand at the three locked corners, from a copy of the power-up testbench with the reference ramping from 0 to 1 uA over the same 1 ms as the supply and the run ending at 1.1 ms (the built decks, the kit's start-up file, one thread). The supply current peaked at 1.00008, 1.00008 and 1.00006 times its final value at typical, slow and fast, and iout at 1.00009, 1.00009 and 1.00007 times, so that start stays as clean as before the start path.
+A reference that ramps with the supply was run by hand at the three locked corners, on the circuit before the supply path was redrawn, from a copy of the power-up testbench with the reference ramping from 0 to 1 uA over the same 1 ms as the supply and the run ending at 1.1 ms (the built decks, the kit's start-up file, one thread). The supply current peaked at 1.00008, 1.00008 and 1.00006 times its final value at typical, slow and fast, and iout at 1.00009, 1.00009 and 1.00007 times, so that start stays as clean as before the start path.
 
 With the reference on its floor and the supply settled, the reference-step benches give an empty-core supply current of 0.095 uA at slow_bcs and 0.437 uA at fast_wcs, all leakage.
 

@@ -123,7 +123,7 @@ Two commands do all the set-up on a fresh clone, given the tools of this machine
 | `make signoff` | the whole sign-off, `signoff run signoff/idac.toml` |
 | `make rules` | the project's own rule checks on the drawn layout, LU.b (`layout/lub_check.py`) and the spacing beside wide lines (`layout/wide_metal_check.py`) |
 | `make plot` | the array picture `doc/idac_array.png` from its GDS |
-| `make crossings` | the shortest benches of both ranges, the reference steps, the start in reset, both function benches and a 1 ms power-up at the crossings, outside CI |
+| `make crossings` | the shortest benches of both ranges, the reference steps, the start in reset, the supply bench, both function benches and a 1 ms power-up at the crossings, outside CI |
 | `make linearity` | every transistor staircase of both ranges, nominal and ten mismatch samples at each corner, outside CI, with `LINEARITY_JOBS` side by side (default 8) |
 | `make flow` | the kit's stock OpenROAD flow on the decoder and register, as the sign-off's flow bench runs it, about a minute |
 | `make population` | ten transistor samples of the model bench at typical, then 10,000 drawn samples through the model, outside CI, about 12 minutes |
