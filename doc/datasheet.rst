@@ -35,7 +35,7 @@ The four most significant bits select 0 to 15 segments of 16 units through a the
      - 13 by 35 units: 15 segments of 16, bits of 1, 2, 4 and 8, the 10 diode units, the 90 units of the LFP line and a ring of dummies, as a common centroid
    * - idac_mirror
      - xschem leaf
-     - closes the diode around its 10 units through an always-on replica of the output switch, and around the 90 LFP units through a second replica that conducts only in the LFP range
+     - closes the diode around its 10 units through an always-on replica of the output switch (half its width, with its body on its source), and around the 90 LFP units through a second replica that conducts only in the LFP range
    * - idac_bias
      - xschem leaf
      - cascode gate vcas and driver supply vswh from bare copies of the diode's gate, more of them in the LFP range, a start path that pulls vcas down only while the cascodes are held off, and a trickle that holds vswh near its operating level while the bias is empty
@@ -134,7 +134,7 @@ The three corners of every figure are typical (tt, 1.20 V, 37 °C), slow (ss, 1.
 Performance
 -----------
 
-Every figure in the tables below comes from one run, the whole sign-off ``signoff run signoff/idac.toml`` under ``.ci/run`` on a clean clone (1,517 s, the whole of CI on this machine's 8 cores). The unit array is simulated from its drawn layout as extracted by Magic, with wiring capacitance and no resistance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors from the Yosys netlist, except in the linearity and model benches, whose on lines come from bench sources. The linearity figures are the real-number model evaluated on each sample's own block runs of those transistors at that corner (the linearity model note), and the full transistor staircases of ``make linearity`` are given beside them. signoff words every analog verdict as "met on the schematic", because those blocks are not drawn. The logic figures come from Icarus and from the routed layout of the OpenROAD flow. Nominal devices unless the row says mismatch. Every error is untrimmed.
+Every figure in the tables below comes from one run, the whole sign-off ``signoff run signoff/idac.toml`` under ``.ci/run`` on a clean clone (1,607 s, the whole of CI on this machine's 8 cores). The unit array is simulated from its drawn layout as extracted by Magic, with wiring capacitance and no resistance. The switches, mirror and bias are simulated from their xschem netlists with the kit's cparasitic wire loads, and the decoder and register as the kit's standard-cell transistors from the Yosys netlist, except in the linearity and model benches, whose on lines come from bench sources. The linearity figures are the real-number model evaluated on each sample's own block runs of those transistors at that corner (the linearity model note), and the full transistor staircases of ``make linearity`` are given beside them. signoff words every analog verdict as "met on the schematic", because those blocks are not drawn. The logic figures come from Icarus and from the routed layout of the OpenROAD flow. Nominal devices unless the row says mismatch. Every error is untrimmed.
 
 .. list-table:: Specification rows, action-potential range
    :header-rows: 1
@@ -148,7 +148,7 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
    * - full-scale current (uA), nominal
      - 24.735 to 26.265
      - 25.525
-     - 25.403
+     - 25.402
      - 25.601
      - linearity, model over extracted block runs
    * - worst DNL under mismatch (LSB), 10 samples a corner
@@ -172,18 +172,18 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
    * - full-scale change, output 0.2 to 0.6 V (LSB)
      - 0.5
      - 
-     - 0.0073
+     - 0.0075
      - 
      - compliance, extracted array
    * - full-scale shift after ten years (LSB)
      - 0.5
-     - 0.029
+     - 0.030
      - 
      - 
      - ageing, extracted array
    * - mid-code shift after ten years (LSB)
      - 0.5
-     - 0.015
+     - 0.013
      - 
      - 
      - ageing, extracted array
@@ -195,46 +195,52 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
      - power, extracted array
    * - full-scale settling to 0.5 LSB, stretch goal (us)
      - 2.0
-     - 0.065
+     - 0.047
      - 0.051
-     - 0.076
+     - 0.056
      - settling, extracted array
    * - whole circuit, worst error against the endpoint line (LSB)
      - 0.25 at typical, 0.5
      - 0.016
-     - 0.020
+     - 0.022
      - 0.034
      - function, extracted array
    * - whole circuit, full scale (uA)
      - 24.735 to 26.265
      - 25.525
      - 25.403
-     - 25.602
+     - 25.601
      - function, extracted array
    * - model against transistors, worst INL (LSB), 5 samples
      - 0.2
-     - 0.00052
+     - 0.00033
      - 
      - 
      - model, extracted array
    * - systematic DNL and INL, nominal (LSB)
      - 0.1
-     - 0.00018, 0.00062
-     - 0.00033, 0.00037
-     - 0.00034, 0.0011
+     - 0.00019, 0.00053
+     - 0.00018, 0.00076
+     - 0.00036, 0.0010
      - linearity, model over extracted block runs
    * - highest output current in reset after the reference starts (LSB)
      - 0.5
-     - 0.0074
-     - 0.0090, 0.0095 over 10 samples
-     - 0.0079
+     - 0.0075
+     - 0.0094, 0.010 over 10 samples
+     - 0.0080
      - start_dump, extracted array
    * - model against the transistor staircase, worst code (LSB), samples 1 and 2
      - 0.1
-     - 0.00066
-     - 0.00077
-     - 0.0014
+     - 0.00049
+     - 0.00095
+     - 0.0018
      - model, extracted array
+   * - iout per volt of supply, the DAC's own share at 1 kHz and 10 kHz, worse range (nA/V)
+     - 10, 65
+     - 5.51, 44.1
+     - 5.05, 27.2
+     - 8.20, 48.4
+     - supply, extracted array
    * - logic bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -254,7 +260,7 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
      - 
      - flow, routed logic
 
-Every row and both stretch rows of the action-potential range are met. The worst DNL under mismatch falls on sample 7 and the worst INL on sample 4 at every corner. The full transistor staircases of ``make linearity`` (the linearity record) give DNL of 0.186, 0.200 and 0.176 LSB and INL of 0.302, 0.326 and 0.285 LSB at typical, slow and fast on the same samples, and with nominal devices up to 0.0059 LSB, where the model over block runs gives 0.00018 to 0.00034 LSB of DNL and 0.00037 to 0.0011 LSB of INL. One unit's σ(I)/I at 100 nA, taken from the segment currents of 30 mismatch samples of an earlier run, is 1.1 to 1.2 %.
+Every row and both stretch rows of the action-potential range are met. The worst DNL under mismatch falls on sample 7 and the worst INL on sample 4 at every corner. The full transistor staircases of ``make linearity`` (the linearity record, made on the circuit before the array's supply path was redrawn and the mirror's replica changed) give DNL of 0.186, 0.200 and 0.176 LSB and INL of 0.302, 0.326 and 0.285 LSB at typical, slow and fast on the same samples, and with nominal devices up to 0.0059 LSB, where the model over block runs gives 0.00018 to 0.00036 LSB of DNL and 0.00053 to 0.0010 LSB of INL. One unit's σ(I)/I at 100 nA, taken from the segment currents of 30 mismatch samples of an earlier run, is 1.1 to 1.2 %.
 
 The worst error of the whole circuit comes from the reset window, which both function benches read from the reference's start at 15 us. The dumped output stays within 0.034 LSB of code 0 there at every corner, and the written codes lie within 0.001 LSB of the endpoint line. A start pull-up of vswh once put its own edge into the dumped output at slow (232 nA for 23 ns) before the window opened; a trickle into vswh has replaced it (the start spike note), and the start_dump rows hold the dumped output after a late reference start.
 
@@ -267,12 +273,12 @@ The worst error of the whole circuit comes from the reset window, which both fun
      - fast
      - Bench, source
    * - gain, iout at code 255 over the iref pin current (ideal 25.5), nominal
-     - 25.456
+     - 25.455
      - 25.478
-     - 25.408
+     - 25.407
      - linearity, extracted array
    * - gain error, nominal (%)
-     - −0.17
+     - −0.18
      - −0.09
      - −0.36
      - linearity, extracted array
@@ -292,7 +298,7 @@ The worst error of the whole circuit comes from the reset window, which both fun
      -
      - power, extracted array
    * - energy of a write from 255 to 0, and from 0 to 255 (pJ)
-     - 1.45, 1.35
+     - 1.38, 1.41
      -
      -
      - power, extracted array
@@ -300,6 +306,34 @@ The worst error of the whole circuit comes from the reset window, which both fun
 Full scale under mismatch spans 23.80 to 26.63 uA over the 30 samples, which includes the bench reference's own NMOS mirror. The DAC's own gain error is the figure to compare with the reference of the chip.
 
 The energy of a write is the supply charge above the steady current, from 0.5 us before the code pins move to 4 us after the clk edge, times vdd. It contains the decoder's toggling, the clk edge into 20 flip-flops, the on lines and the steering cells' drivers. Because clk is idle between writes, the supply power does not depend on how often the code is written, as long as writes are rare. At the 50 MHz limit a write that changes every line would add about 70 uW.
+
+Supply rejection
+----------------
+
+The supply reaches iout through the DAC itself and through the chip's reference. The supply bench holds code 255 with the output at 0.4 V and 1 V of ac on the supply. With a noiseless 1 uA drawn from the iref pin, iout moves by the DAC's own share:
+
+.. list-table:: iout per volt of supply, the DAC's own share (nA/V), at 1 kHz and 10 kHz
+   :header-rows: 1
+
+   * - Range
+     - typical
+     - slow
+     - fast
+     - Bench, source
+   * - action potential
+     - 5.51, 44.1
+     - 5.05, 23.8
+     - 8.20, 48.4
+     - supply, extracted array
+   * - LFP
+     - 3.23, 32.0
+     - 2.69, 27.2
+     - 6.50, 38.3
+     - supply, extracted array
+
+The rows hold the worse range to 10 nA/V at 1 kHz and 65 nA/V at 10 kHz at every corner. With the bench reference, a cascoded NMOS mirror of about 62 Mohm at its output at typical, iout moves a further 409, 514 and 326 nA/V at 1 kHz in the action-potential range at typical, slow and fast, and 36, 46 and 29 nA/V in the LFP range, because the pin follows vdd and the mirror copies the pin current's change 25.5 and 2.55 times. A chip's reference needs an output resistance of about 2.5 Gohm for its share to stay within the DAC's own 10 nA/V at 1 kHz.
+
+The 10 kHz figure comes from capacitance. The devices' own capacitances give 33 to 35 nA/V on the schematic array, and the drawn array adds its wiring from vdd to the cell lines and from the diode's nodes to nodes that do not follow vdd (the layout notes). At fast the 1 kHz figure is mostly conductive, from gate and junction leakage that grows with vdd. The mirror's always-on replica switch is drawn at half the steering switch's width with its body on its source for that reason and for the slow corner, where the diode's line follows vdd only part of the way (the note on the replica's supply floor).
 
 Local-field-potential range
 ---------------------------
@@ -344,12 +378,12 @@ The bias keeps its currents in both ranges. Eight more bare copies join the stac
    * - full-scale change, output 0.2 to 0.6 V (LSB of the range)
      - 0.5
      - 
-     - 0.0083
+     - 0.0082
      - 
      - lfp_compliance, extracted array
    * - full-scale and mid-code shift after ten years, worse of two histories (LSB of the range)
      - 0.5
-     - 0.071, 0.034
+     - 0.064, 0.032
      - 
      - 
      - ageing, extracted array
@@ -362,69 +396,69 @@ The bias keeps its currents in both ranges. Eight more bare copies join the stac
    * - full-scale settling to 0.5 LSB, stretch goal (us)
      - 2.0
      - 0.548
-     - 0.544
-     - 0.516
+     - 0.537
+     - 0.522
      - lfp_settling, extracted array
    * - whole circuit after a range change, worst error (LSB of the range)
      - 0.5
-     - 0.139
-     - 0.194
-     - 0.304
+     - 0.138
+     - 0.216
+     - 0.307
      - lfp_function, extracted array
    * - range change to 0.5 LSB of the new range, code 255 (us)
      - 200
-     - 18.84
-     - 17.38
-     - 19.93
+     - 20.06
+     - 18.75
+     - 21.02
      - range_change, extracted array
    * - supply current during a range change (× its final action-potential value)
      - 1.25
-     - 1.014
-     - 1.014
-     - 1.014
+     - 1.016
+     - 1.016
+     - 1.016
      - range_change, extracted array
    * - supply current after a late reference start, action-potential range (× final)
      - 1.25
-     - 1.124
-     - 1.145
-     - 1.004
+     - 1.130
+     - 1.151
+     - 1.005
      - reference_step, extracted array
    * - the same in the LFP range (× final)
      - 1.5
      - 1.008
-     - 1.032
+     - 1.031
      - 1.000
      - lfp_reference_step, extracted array
    * - model against transistors, worst INL (LSB of the range), 5 samples
      - 0.2
-     - 0.0030
+     - 0.00094
      - 
      - 
      - lfp_model, extracted array
    * - model against the transistor staircase, worst code (LSB of the range), samples 1 and 2
      - 0.1
-     - 0.0085
-     - 0.034
+     - 0.0061
+     - 0.024
      - 0.022
      - lfp_model, extracted array
 
-The worst DNL and INL of the LFP range under mismatch fall on sample 3 (DNL) and sample 4 (INL) at every corner. The stretch goal of 0.5 LSB on the worst INL is missed at typical and slow (0.549 and 0.609 LSB) and met at fast by 0.0004 LSB (0.4996 LSB), and the full staircases of ``make linearity`` miss it at all three corners (0.550, 0.610 and 0.504 LSB), so it stands in the pending list. A unit at 10 nA works at a gm/ID near 22 /V against 12.6 /V at 100 nA, so its current mismatch, and with it the INL in LSB of the range, is about 1.75 times the action-potential range's, which the plan of the range put at about 0.47 LSB. With nominal devices the model over block runs gives DNL of 0.00008 to 0.0022 LSB and INL of 0.00008 to 0.0040 LSB, where the staircases, whose low codes settle slowly into the load at 10 nA a step, give up to 0.040 and 0.034 LSB.
+The worst DNL and INL of the LFP range under mismatch fall on sample 3 (DNL) and sample 4 (INL) at every corner. The stretch goal of 0.5 LSB on the worst INL is missed at typical and slow (0.549 and 0.609 LSB) and met at fast by 0.0004 LSB (0.4996 LSB), and the full staircases of ``make linearity`` miss it at all three corners (0.550, 0.610 and 0.504 LSB), so it stands in the pending list. A unit at 10 nA works at a gm/ID near 22 /V against 12.6 /V at 100 nA, so its current mismatch, and with it the INL in LSB of the range, is about 1.75 times the action-potential range's, which the plan of the range put at about 0.47 LSB. With nominal devices the model over block runs gives DNL of 0.00001 to 0.0019 LSB and INL of 0.00001 to 0.0038 LSB, where the recorded staircases, whose low codes settle slowly into the load at 10 nA a step, give up to 0.040 and 0.034 LSB.
 
 The DAC's own gain in the LFP range, iout at code 255 over the iref pin current, is 2.5498, 2.5498 and 2.5533 at typical, slow and fast with nominal devices (ideally 2.55). The +0.13 % at fast has not been traced to a device. The larger leak into the 100-unit diode that the mirror leak note describes was found at fast and removed.
 
-Out of the LFP range its 90 units are idle, and their line floats to vdd. The ``line_leak`` bench (``signoff sim`` at each corner, not part of the sign-off run, since no row reads it) gives action-potential full scale with the LFP line within −13, −2 and −30 ppm of full scale without it at slow, typical and fast, with the idle line at vdd.
+Out of the LFP range its 90 units are idle, and their line floats to vdd. The ``line_leak`` bench (``signoff sim`` at each corner, not part of the sign-off run, since no row reads it) gives action-potential full scale with the LFP line within −4.7, −0.6 and −5.3 ppm of full scale without it at slow, typical and fast, with the idle line at vdd.
 
-The start path bounds the supply current when a reference starts late on a supply that is up: at most 1.124, 1.145 and 1.004 times its final value in the action-potential range and 1.008, 1.032 and 1.000 in the LFP range (typical, slow, fast), where the first circuit reached 80 uA against 27.9 uA at slow. 128 channels whose references start together therefore draw at most 1.145 times their final current. A change of range settles to 0.5 LSB of the new range within 17.4 to 19.9 us, with the supply current at most 1.014 times the action-potential value.
+The start path bounds the supply current when a reference starts late on a supply that is up: at most 1.130, 1.151 and 1.005 times its final value in the action-potential range and 1.008, 1.031 and 1.000 in the LFP range (typical, slow, fast), where the first circuit reached 80 uA against 27.9 uA at slow. 128 channels whose references start together therefore draw at most 1.151 times their final current. A change of range settles to 0.5 LSB of the new range within 18.8 to 21.0 us, with the supply current at most 1.016 times the action-potential value.
 
-Over the 30 mismatch samples LFP full scale spans 2.390 to 2.677 uA and the DAC's own gain error −0.22 to +0.45 %. The model of the LFP range agrees with the transistors' worst INL within 0.0008 to 0.0030 LSB of the range over the five samples at typical, with worst INL from 0.30 to 0.55 LSB.
+Over the 30 mismatch samples LFP full scale spans 2.390 to 2.677 uA and the DAC's own gain error −0.22 to +0.44 %. The model of the LFP range agrees with the transistors' worst INL within 0.00045 to 0.00094 LSB of the range over the five samples at typical, with worst INL from 0.29 to 0.55 LSB.
 Ageing
 ------
 
 The ageing law shifts the threshold of every MOS device of the decoder and core by its DC stress at mid-code (code 128), taken from one operating point at the typical corner. A PMOS device shifts by 15 mV × (\|VGS\| / 0.6 V)^3. An NMOS device shifts by 15 mV × (VDS / 0.6 V)^3 while it conducts (\|ID\| of 1 nA or more), and not at all otherwise. A positive shift raises \|Vth\| of both types. The ageing bench adds each shift to the device's threshold offset and measures codes 255 and 128 before and after in the same ngspice process. The bench reference, the load and the bench sources are not aged, and the register, which only holds the levels of the on lines, is not part of this DC bench.
 
-The shift reached 881 devices, at most 120 mV. Full scale moved by 0.029 LSB and mid-code by 0.015 LSB (limit 0.5 LSB each). The source-drain voltage of an array unit rose from 0.232 to 0.242 V because the PMOS diode of the cascode bias shifts by 16.2 mV and the cascodes by 3.9 mV. The diode units see the same rise, so the ratio holds. The largest shifts, up to 120 mV, fall on logic and driver devices with the full supply on their gates, which only switch.
+The shift reached 881 devices, at most 120 mV. Full scale moved by 0.030 LSB and mid-code by 0.013 LSB (limit 0.5 LSB each). The source-drain voltage of an array unit rose from 0.232 to 0.242 V because the PMOS diode of the cascode bias shifts by 16.2 mV and the cascodes by 3.9 mV. The diode units see the same rise, so the ratio holds. The largest shifts, up to 120 mV, fall on logic and driver devices with the full supply on their gates, which only switch.
 
-In the LFP range the rows take the worse of two histories, each a stress at mid-code followed by the LFP range's codes 255 and 128: stressed in the action-potential range, where the 90 idle units' cascodes see VSG5, LFP full scale moved by 0.071 LSB and mid-code by 0.034 LSB of the range; stressed in the LFP range, by 0.006 and 0.009 LSB (typical). The LFP bias note gives the same figures at fast, outside the rows' corner, where the diode's own cascode is in triode.
+In the LFP range the rows take the worse of two histories, each a stress at mid-code followed by the LFP range's codes 255 and 128: stressed in the action-potential range, where the 90 idle units' cascodes see VSG5, LFP full scale moved by 0.064 LSB and mid-code by 0.032 LSB of the range; stressed in the LFP range, by 0.014 and 0.0044 LSB (typical). The LFP bias note gives the same figures at fast, outside the rows' corner, where the diode's own cascode is in triode.
 
 Area
 ----

@@ -157,7 +157,7 @@ Drawn array, register, model and flow
      - Covered by
    * - A reference that starts late on a supply already up peaks the supply current at 80.1 uA against 27.9 uA at slow, while vcas sits near vdd and holds the diode's cascodes off.
      - serious
-     - A start path in ``idac_bias``: a cascoded replica of one unit is set against two thirds of a bare copy, and pulls vcas down through a current-limited device only while the cascodes are held off. Otherwise its pull-down has VGS of −0.26 V or less, so the bias keeps no loop in operation (the LFP bias note). A trickle into vswh holds it near its operating level meanwhile, so the off output switches stay off (the start spike note). The supply current now peaks at 1.145, 1.124 and 1.004 times its final value at slow, typical and fast (the sign-off run of a clean clone, nominal, extracted array, the rest schematic).
+     - A start path in ``idac_bias``: a cascoded replica of one unit is set against two thirds of a bare copy, and pulls vcas down through a current-limited device only while the cascodes are held off. Otherwise its pull-down has VGS of −0.26 V or less, so the bias keeps no loop in operation (the LFP bias note). A trickle into vswh holds it near its operating level meanwhile, so the off output switches stay off (the start spike note). The supply current now peaks at 1.151, 1.130 and 1.005 times its final value at slow, typical and fast (the sign-off run of a clean clone, nominal, extracted array, the rest schematic).
      - Rows reference_step (1.25 × the final supply current) and lfp_reference_step (1.5 ×) at every corner, and both benches at the crossings.
    * - The DAC's own output noise is not stated, and the diode's flicker noise dominates it through the current gain of 25.5.
      - moderate
@@ -193,15 +193,15 @@ Local-field-potential range
      - Row lfp_power; the LFP bias current in the bias note.
    * - Nothing bounded the reference step. Every copy on vbp is empty before the reference starts, the LFP copies included.
      - serious
-     - The same start path, and the trickle into vswh that replaced the pull-up. In the LFP range the supply current peaks at 1.032, 1.008 and 1.000 times its final value at slow, typical and fast, and at 1.145, 1.124 and 1.004 in the action-potential range (the sign-off run of a clean clone).
+     - The same start path, and the trickle into vswh that replaced the pull-up. In the LFP range the supply current peaks at 1.031, 1.008 and 1.000 times its final value at slow, typical and fast, and at 1.151, 1.130 and 1.005 in the action-potential range (the sign-off run of a clean clone).
      - Rows reference_step and lfp_reference_step at every corner.
    * - The idle LFP units' cascodes see VSG5 instead of VSG2 in the action-potential range and age about 12 mV more, which at VSD1 = 0.1 V moves LFP full scale about 2.6 LSB.
      - serious
-     - M5 drives vcas in both ranges, and eight more bare copies join the stack in the LFP range, so VSD1 is 0.216 to 0.238 V for an array unit and 0.216 to 0.228 V for a diode unit at every corner. At fast the diode's own cascode is in triode (VSD2 0.026 V), since VSG1 of a 10 nA unit is only 0.25 V there, and M1 still sets the current. The idle cascodes' extra shift moves LFP full scale 0.071 LSB at typical (the sign-off run) and 0.017 LSB at fast (``signoff sim``), stressed in the action-potential range. The LFP bias note gives the figures and the first stack, which left VSD1 at 0.121 V at fast.
+     - M5 drives vcas in both ranges, and eight more bare copies join the stack in the LFP range, so VSD1 is 0.216 to 0.238 V for an array unit and 0.216 to 0.228 V for a diode unit at every corner. At fast the diode's own cascode is in triode (VSD2 0.026 V), since VSG1 of a 10 nA unit is only 0.25 V there, and M1 still sets the current. The idle cascodes' extra shift moves LFP full scale 0.064 LSB at typical (the sign-off run) and 0.017 LSB at fast (``signoff sim``, on the circuit before the supply path was redrawn), stressed in the action-potential range. The LFP bias note gives the figures and the first stack, which left VSD1 at 0.121 V at fast.
      - Rows lfp_ageing_full_scale and lfp_ageing_mid_code, the worse of stress at mid-code in either range; ``lfp_linearity`` prints VSD1 and VSD2 of an LFP diode unit and an array unit.
    * - A change from the LFP to the action-potential range repeats the late-reference overshoot on one clk edge.
      - serious
-     - The start path pulls vcas down on the change as well, while vbp falls. The change to the action-potential range settles within 17.4, 18.8 and 19.9 us at slow, typical and fast, with the supply current at most 1.014 times its final value (the sign-off run of a clean clone, nominal, extracted array, the rest schematic).
+     - The start path pulls vcas down on the change as well, while vbp falls. The change to the action-potential range settles within 18.8, 20.1 and 21.0 us at slow, typical and fast, with the supply current at most 1.016 times its final value (the sign-off run of a clean clone, nominal, extracted array, the rest schematic).
      - Rows range_change_peak and range_change at every corner.
    * - The start path turns the cells on while vswh is still low, so the dumped output leaks 0.3 LSB in the reset window at typical (locked row function_typical).
      - serious
@@ -214,7 +214,7 @@ Local-field-potential range
    * - The idle LFP line floats to vdd, so its replica switch must be gated at vdd, and its leakage reaches vbp as a gain error.
      - moderate
      - The replica is gated at vdd in the action-potential range. The legs' middle node is held at vss by two short NMOS in series, which leak 0.086 nA at fast in the LFP range, against 3.55 nA for the first 0.15/1 um device (the mirror leak note).
-     - ``line_leak`` bench (``signoff sim``, nominal, extracted array, the rest schematic): action-potential full scale with the LFP line differs from that without it by −13, −2 and −30 ppm at slow, typical and fast (25.408 against 25.409 uA at fast), with the idle line at vdd.
+     - ``line_leak`` bench (``signoff sim``, nominal, extracted array, the rest schematic): action-potential full scale with the LFP line differs from that without it by −4.7, −0.6 and −5.3 ppm at slow, typical and fast (−0.13 nA at fast), with the idle line at vdd, on the present mirror; the first run of the range gave −13, −2 and −30 ppm.
 
 Local-field-potential range as built
 ------------------------------------
