@@ -234,7 +234,7 @@ Local-field-potential range as built
    * - The second rule check of the project's own, the spacing beside wide lines, is not built; an earlier review took the kit's deck alone for it.
      - moderate
      - ``layout/wide_metal_check.py`` measures the space beside wide lines on Metal1, Metal2 to 5 and TopMetal2 (the kit's M1.e, M1.f, M2.e to M5.f and TM2.bR) on every drawn GDS, with width from the merged layer and the run as the projection of the facing edges where the line is wide. The kit's deck misses a notch between two wide parts of one polygon, which the script counts.
-     - ``make rules`` in CI; ``tests/test_wide_metal_check.py``; the pending row wide_metal_spacing.
+     - ``make rules`` in CI; ``tests/test_wide_metal_check.py``; the pending row wide_metal_deck_notch for the deck's miss.
    * - Benches that start the reference from exactly zero stop under mismatch: range_change at slow, sample 2, stopped with a time step too small at the bench reference's node rin.
      - moderate
      - function, lfp_function, powerup and range_change start the reference from the 1 pA floor of the reference-step benches (the reference-step floor note).
