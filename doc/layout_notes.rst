@@ -92,7 +92,7 @@ Each line has a track only in the columns that hold its units and only as far as
      - substrate ring on Metal1, Metal4 plane, Metal3 strips, Metal5 tracks
      -
 
-The wide-metal spacing is kept by construction: 0.24 um beside every plane, strip and band, and 0.6 um where a plane faces a line or another plane over 10 um or more (the vss plane against the Metal4 vdd and the buses, the Metal3 plane against the straps). No stub or strip runs 10 um, the longest being cell0's strip at 8.9 um.
+The wide-metal spacing is kept by construction: 0.24 um beside every plane, strip and band, and 0.6 um where a plane faces a line or another plane over 10 um or more (the vss plane against the Metal4 vdd and the buses, the Metal3 plane against the straps). No stub or strip runs 10 um, the longest being cell0's strip at 8.9 um. The project's own check (``make rules``, ``layout/wide_metal_check.py``) measures it on the drawn array in the sign-off run of a clean clone: the closest spaces beside wide lines are 0.25 um on Metal2, 0.24 um on Metal3 and Metal4 over runs of 8.9 and 9.0 um, and 0.6 um beside the Metal3 and Metal4 planes over runs above 10 um, each at or above its limit.
 
 Supply coupling
 ---------------
