@@ -10,6 +10,8 @@ except ImportError:
     print("lub_check: the klayout Python module is missing, run with $PYTHON_EXE", file=sys.stderr)
     sys.exit(2)
 
+from gds_rules import PASS, UNDECIDED, VIOLATION, cells_to_judge, drawn, load, run
+
 LIMIT = 20.0
 RESOLUTION = 0.005
 DISK_VERTICES = 256
@@ -20,39 +22,6 @@ PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 DIGISUB = (60, 0)
-
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-PASS, VIOLATION, UNDECIDED = 0, 1, 2
-
-
-class CheckError(Exception):
-    pass
-
-
-def load(path):
-    try:
-        with open(path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise CheckError(f"{path}: {error.strerror.lower()}")
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})")
-    return layout
-
-
-def drawn(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
 
 def derive(layout, cell):
     activ = drawn(layout, cell, ACTIV)
@@ -135,16 +104,7 @@ def judge(layout, cell):
 
 def check(path, top):
     layout = load(path)
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise CheckError(f"{path}: no cell {top}")
-        cells = [cell]
-    else:
-        cells = list(layout.top_cells())
-        if not cells:
-            raise CheckError(f"{path}: no cell")
-    return max(judge(layout, cell) for cell in cells)
+    return max(judge(layout, cell) for cell in cells_to_judge(layout, path, top))
 
 
 def main():
@@ -159,14 +119,7 @@ def main():
     parser.add_argument("--top", help="cell to check instead of the top cells")
     arguments = parser.parse_args()
 
-    status = PASS
-    for path in arguments.gds:
-        try:
-            status = max(status, check(path, arguments.top))
-        except CheckError as error:
-            print(f"lub_check: {error}", file=sys.stderr)
-            status = UNDECIDED
-    return status
+    return run("lub_check", arguments.gds, arguments.top, check)
 
 
 if __name__ == "__main__":

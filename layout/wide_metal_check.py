@@ -10,10 +10,7 @@ except ImportError:
     print("wide_metal_check: the klayout Python module is missing, run with $PYTHON_EXE", file=sys.stderr)
     sys.exit(2)
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-PASS, VIOLATION, UNDECIDED = 0, 1, 2
-
+from gds_rules import PASS, UNDECIDED, VIOLATION, CheckError, cells_to_judge, drawn, load, run
 
 @dataclass(frozen=True)
 class Rule:
@@ -42,32 +39,11 @@ RULES = [
 SEARCH = 2.0
 
 
-class CheckError(Exception):
-    pass
-
-
 @dataclass
 class Finding:
     space: int
     run: float
     place: tuple
-
-
-def load(path):
-    try:
-        with open(path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise CheckError(f"{path}: {error.strerror.lower()}")
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS file")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})")
-    return layout
 
 
 def to_grid(value, dbu):
@@ -85,13 +61,6 @@ def check_grid(path, dbu):
                 to_grid(value, dbu)
     except CheckError as error:
         raise CheckError(f"{path}: {error}")
-
-
-def drawn(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def wide_part(metal, width):
@@ -173,7 +142,7 @@ def judge(layout, cell):
     metals = {}
     for rule in RULES:
         if rule.layer not in metals:
-            metals[rule.layer] = drawn(layout, cell, rule.layer)
+            metals[rule.layer] = drawn(layout, cell, rule.layer).merged()
 
     if all(metal.is_empty() for metal in metals.values()):
         layers = ", ".join(f"{layer[0]}/{layer[1]}" for layer in metals)
@@ -186,16 +155,7 @@ def judge(layout, cell):
 def check(path, top):
     layout = load(path)
     check_grid(path, layout.dbu)
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise CheckError(f"{path}: no cell {top}")
-        cells = [cell]
-    else:
-        cells = list(layout.top_cells())
-        if not cells:
-            raise CheckError(f"{path}: no cell")
-    return max(judge(layout, cell) for cell in cells)
+    return max(judge(layout, cell) for cell in cells_to_judge(layout, path, top))
 
 
 def main():
@@ -211,14 +171,7 @@ def main():
     parser.add_argument("--top", help="cell to check instead of the top cells")
     arguments = parser.parse_args()
 
-    status = PASS
-    for path in arguments.gds:
-        try:
-            status = max(status, check(path, arguments.top))
-        except CheckError as error:
-            print(f"wide_metal_check: {error}", file=sys.stderr)
-            status = UNDECIDED
-    return status
+    return run("wide_metal_check", arguments.gds, arguments.top, check)
 
 
 if __name__ == "__main__":

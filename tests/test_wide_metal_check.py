@@ -1,8 +1,6 @@
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -23,17 +21,9 @@ CLEAR = re.compile(r"^(\w+): (\S+) no space under [0-9.]+ um beside a line wider
 NO_WIDE = re.compile(r"^(\w+): (\S+) no line wider than [0-9.]+ um, nothing to judge$")
 
 
-def klayout_python():
-    for candidate in (sys.executable, os.environ.get("PYTHON_EXE")):
-        if candidate and subprocess.run([candidate, "-c", "import klayout.db"],
-                                        capture_output=True).returncode == 0:
-            return candidate
-    pytest.fail("neither python3 nor $PYTHON_EXE has the klayout module")
-
-
 @pytest.fixture(scope="module")
-def planted(tmp_path_factory):
-    python = klayout_python()
+def planted(tmp_path_factory, klayout_python):
+    python = klayout_python
     folder = tmp_path_factory.mktemp("wide_metal")
     subprocess.run([python, str(PLANTED), str(folder)], check=True, timeout=120)
     return python, folder

@@ -144,6 +144,7 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 | `layout/idac_array.map` | the array map, typed out by `layout/gen_map.py`; the layout script and the netlist generator both read it |
 | `layout/idac_array.tcl` | Magic script that draws the unit once and the array from the map, with dummies, ties, shields and labelled ports |
 | `layout/lub_check.py` | the project's own LU.b substrate-tie distance check, with `layout/rules.mk` |
+| `layout/gds_rules.py` | what both rule checks share: reading a GDS, the cells to judge, and the exit status over all files |
 | `layout/coupling.py` | sums the capacitance of an extracted netlist between net groups, by default the array's supply paths (output side and diode side) |
 | `layout/wide_metal_check.py` | the project's own check of the spacing beside wide lines on Metal1 to 5 and TopMetal2, with `layout/rules.mk` |
 | `spice/idac_array.spice` | the unit array as a netlist, typed out by `spice/gen_array.py` from the map; LVS compares the layout with it |
