@@ -120,6 +120,8 @@ Operating conditions
      - Value
    * - supply vdd
      - 1.08 to 1.32 V
+   * - supply ramp
+     - from 0 to vdd in 5 us or longer, as the function bench ramps it. A 1 us ramp to 1.32 V pulls vswh below vss and takes vdd − vswh beyond the 1.6 V that the kit's lv model cards allow from drain to source and from source to bulk, at tt and ff (hand runs of the function bench's circuit with a shorter ramp, extracted array)
    * - temperature
      - 0 to 70 °C (37 °C typical, body temperature)
    * - reference current
@@ -223,7 +225,7 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
      - 0.00018, 0.00076
      - 0.00036, 0.0010
      - linearity, model over extracted block runs
-   * - highest output current in reset after the reference starts (LSB)
+   * - highest output current in reset after the reference starts on a supply that has been up for 1 ms (LSB)
      - 0.5
      - 0.0075
      - 0.0094, 0.010 over 10 samples
@@ -262,7 +264,7 @@ Every figure in the tables below comes from one run, the whole sign-off ``signof
 
 Every row and both stretch rows of the action-potential range are met. The worst DNL under mismatch falls on sample 7 and the worst INL on sample 4 at every corner. The full transistor staircases of ``make linearity`` (the linearity record, made on the circuit before the array's supply path was redrawn and the mirror's replica changed) give DNL of 0.186, 0.200 and 0.176 LSB and INL of 0.302, 0.326 and 0.285 LSB at typical, slow and fast on the same samples, and with nominal devices up to 0.0059 LSB, where the model over block runs gives 0.00018 to 0.00036 LSB of DNL and 0.00053 to 0.0010 LSB of INL. One unit's σ(I)/I at 100 nA, taken from the segment currents of 30 mismatch samples of an earlier run, is 1.1 to 1.2 %.
 
-The worst error of the whole circuit comes from the reset window, which both function benches read from the reference's start at 15 us. The dumped output stays within 0.034 LSB of code 0 there at every corner, and the written codes lie within 0.001 LSB of the endpoint line. A start pull-up of vswh once put its own edge into the dumped output at slow (232 nA for 23 ns) before the window opened; a trickle into vswh has replaced it (the start spike note), and the start_dump rows hold the dumped output after a late reference start.
+The worst error of the whole circuit comes from the reset window, which both function benches read from the reference's start at 15 us. The dumped output stays within 0.034 LSB of code 0 there at every corner, and the written codes lie within 0.001 LSB of the endpoint line. A start pull-up of vswh once put its own edge into the dumped output at slow (232 nA for 23 ns) before the window opened; a trickle into vswh has replaced it (the start spike note), and the start_dump rows hold the dumped output after a late reference start. In the first microseconds after a supply ramp, while vswh rises, the output in reset is larger, as the off output switches, whose gates sit at vswh, pass part of each cell's current.
 
 .. list-table:: Further figures
    :header-rows: 1
@@ -460,6 +462,8 @@ The shift reached 881 devices, at most 120 mV. Full scale moved by 0.030 LSB and
 
 In the LFP range the rows take the worse of two histories, each a stress at mid-code followed by the LFP range's codes 255 and 128: stressed in the action-potential range, where the 90 idle units' cascodes see VSG5, LFP full scale moved by 0.064 LSB and mid-code by 0.032 LSB of the range; stressed in the LFP range, by 0.014 and 0.0044 LSB (typical). The LFP bias note gives the same figures at fast, outside the rows' corner, where the diode's own cascode is in triode.
 
+The ageing figures of both ranges include the bench reference, a cascoded NMOS mirror of about 62 Mohm at its output, whose current follows the iref pin as the aged diode moves it, so a chip reference of lower output resistance adds to the shift in inverse proportion to its output resistance.
+
 Area
 ----
 
@@ -507,4 +511,4 @@ Plots
 What was not run
 ----------------
 
-The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run at the corner crossings, and in the transient benches only in the records at slow of the note on start records. Noise and supply rejection were not simulated in either range. The routed logic with its repair buffers was timed but not simulated in ngspice. The linearity and model benches drive the on lines from bench sources, so the decoder and register are simulated only in the transient benches. The ``line_leak`` and ``headroom`` benches have no row and run only by ``signoff sim``, outside the sign-off run. The model population (``make population``) was not rerun after the LFP range was added. The crossings (``make crossings``) ran on the circuit of this run, with both function benches and the start in reset, and every row holds there (the crossings record).
+The mirror, bias, switches and logic are not drawn, so no figure covers their layout parasitics. No mismatch was run at the corner crossings, and in the transient benches only in the records at slow of the note on start records. Noise was not simulated in either range. The routed logic with its repair buffers was timed but not simulated in ngspice. The linearity and model benches drive the on lines from bench sources, so the decoder and register are simulated only in the transient benches. The ``line_leak`` and ``headroom`` benches have no row and run only by ``signoff sim``, outside the sign-off run. The model population (``make population``) was not rerun after the LFP range was added. The crossings (``make crossings``) ran on the circuit of this run, with both function benches and the start in reset, and every row holds there (the crossings record).

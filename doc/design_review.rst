@@ -283,3 +283,7 @@ Plan for the range's repairs
      - moderate
      - Planted layouts on both sides of every limit, among them the channel of the array: stubs 0.3 um tall and 0.6 to 9.9 um long, 0.25 um from shields 1.5 um and 12 um tall, and a stub of 10.005 um beside the 12 um shields that must fail the 0.6 um tier.
      - ``tests/test_wide_metal_check.py``.
+   * - A 1 us ramp to 1.32 V takes vdd − vswh past the lv devices' 1.6 V at tt and ff.
+     - moderate
+     - Operating conditions: a ramp of 5 us or longer.
+     - Hand runs at 1 and 5 us.

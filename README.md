@@ -21,7 +21,7 @@ The linearity rows are judged on the real-number model evaluated on each sample'
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd | supply | 1.08 to 1.32 V, one supply for analog and logic |
+| vdd | supply | 1.08 to 1.32 V, one supply for analog and logic, ramped from 0 in 5 us or longer (the datasheet's operating conditions) |
 | vss | ground | |
 | iref | input | 1 uA drawn out of the pin by the chip's reference, pin at about vdd − 0.55 V |
 | code[7:0] | input | binary code, vdd logic levels, stable from 5 ns before to 5 ns after the rising clk edge that loads it (setup 5 ns, hold 5 ns) |
@@ -162,4 +162,4 @@ The project needs `signoff`, the sign-off command of this machine. Only a run wh
 
 ## Ageing law
 
-The ageing bench takes the operating point at code 128 at typical and shifts each MOS device of the decoder and core through its delvto. PMOS: 15 mV × (|VGS| / 0.6 V)^3. NMOS: 15 mV × (VDS / 0.6 V)^3 while it conducts (|ID| of 1 nA or more). Codes 255 and 128 are measured before and after in the same ngspice process. Every error stated here is untrimmed.
+The ageing bench takes the operating point at code 128 at typical and shifts each MOS device of the decoder and core through its delvto. PMOS: 15 mV × (|VGS| / 0.6 V)^3. NMOS: 15 mV × (VDS / 0.6 V)^3 while it conducts (|ID| of 1 nA or more). Codes 255 and 128 are measured before and after in the same ngspice process. The bench reference is not aged, but its current follows the iref pin as the aged diode moves it, and the ageing rows include that share (the datasheet's Ageing section). Every error stated here is untrimmed.
